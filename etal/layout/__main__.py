@@ -1,0 +1,5 @@
+import sys
+
+from etal.layout.cell import main
+
+sys.exit(main())
