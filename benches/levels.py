@@ -255,7 +255,7 @@ def measurement_name(output, index):
 
 
 def level_deck(cell, corner):
-    lib, vdd, temp = CORNERS[corner]
+    vdd = CORNERS[corner][1]
     table = vectors(cell)
     lines = [f"levels {cell.name} {corner}", *corner_lines(corner), f".include {cell.netlist}",
              f"vpower {cell.power} 0 {vdd}", f"vground {cell.ground} 0 0"]
@@ -355,6 +355,9 @@ def main(argv=None):
     cells = options.cell or all_cells()
     corners = options.corner or list(CORNERS)
     runs = [(cell, corner) for cell in cells for corner in corners]
+    if not runs:
+        print("error: no cells under cells/", file=sys.stderr)
+        return 2
     with ThreadPoolExecutor(max_workers=max(1, min(options.jobs, len(runs)))) as pool:
         outcomes = list(pool.map(lambda run: bench(*run), runs))
 

@@ -144,12 +144,17 @@ def measure(case):
 
 def show(results):
     print(f"ripple, {BITS} bits, {CORNER}, {datetime.now(timezone.utc):%Y-%m-%d}")
-    print(f"{'case':10} {'edge':5} {'ci cap/fF':>9} {'chain/ps':>9} {'sum of cells/ps':>15} {'ratio':>6}")
+    print(f"{'cell':10} {'edge':5} {'ci cap/fF':>9} {'chain/ps':>9} {'sum of cells/ps':>15} {'ratio':>6} "
+          f"{'8 x one cell':>13}")
     for case, result in results.items():
         for edge in EDGES:
             row = result[edge]
+
+            # one cell taken for all eight, at each in-chain slew that sees a ci load
+            loaded = row["singles"][:-1]
+            low, high = (row["chain"] / (BITS * delay) for delay in (max(loaded), min(loaded)))
             print(f"{case:10} {edge:5} {row['capacitance'] * 1e15:9.2f} {row['chain'] * 1e12:9.1f} "
-                  f"{sum(row['singles']) * 1e12:15.1f} {row['ratio']:6.2f}")
+                  f"{sum(row['singles']) * 1e12:15.1f} {row['ratio']:6.2f} {low:6.2f}-{high:<6.2f}")
     print()
     print("per bit: ci slew 20-80 % in the chain / lone-cell ci to co delay at that slew, ps")
     for case, result in results.items():

@@ -77,8 +77,10 @@ def test_extremes_pick(order):
     assert low == (0.05, measured.index(0.05))
 
 
-def test_inverter_level_matches_operating_point(tmp_path):
-    netlist = tmp_path / "inv.spice"
+def test_inverter_level_matches_operating_point():
+    root = levels.kit.BUILD / "test_levels"
+    root.mkdir(parents=True, exist_ok=True)
+    netlist = root / "inv.spice"
     netlist.write_text(
         ".subckt inv A Y VDD VSS\n"
         "XN1 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1\n"
@@ -86,9 +88,9 @@ def test_inverter_level_matches_operating_point(tmp_path):
         ".ends\n")
     cell = make_cell(netlist)
     corner = "typ_1p20V_25C"
-    transient = levels.simulate(cell, corner, tmp_path / "levels")
+    transient = levels.simulate(cell, corner, root / "levels")
 
-    folder = tmp_path / "op"
+    folder = root / "op"
     levels.prepare(folder)
     deck = "\n".join([
         "inverter operating points", *levels.corner_lines(corner), f".include {netlist}",

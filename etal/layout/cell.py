@@ -359,6 +359,23 @@ def net_regions(recipe, layer):
     return {net: region.merged() for net, region in regions.items()}
 
 
+def add_rails(recipe):
+    abut = recipe.rules["abutment"]
+    for rail, span in (("VSS", abut["rail_vss"]), ("VDD", abut["rail_vdd"])):
+        recipe.add("metal1", rail, db.Region(db.Box(0, span[0], recipe.width, span[1])), 0)
+
+
+def check_template(recipe):
+    abut = recipe.rules["abutment"]
+    frame = db.Region(db.Box(0, abut["rail_vss"][0], recipe.width, abut["rail_vdd"][1]))
+    for shape in recipe.shapes:
+        outside = shape.region - frame
+        if not outside.is_empty():
+            box = outside.bbox()
+            recipe.fail(shape.line, f"{shape.layer} of {shape.net or 'a contact'} reaches outside the cell "
+                                    f"template at ({box.left / 1000:.3f}, {box.bottom / 1000:.3f}) um")
+
+
 def check_shorts(recipe):
     for layer in ("metal1", "gatpoly"):
         regions = net_regions(recipe, layer)
@@ -372,7 +389,7 @@ def check_shorts(recipe):
                     where = touch.bbox().center()
                     lines = sorted({shape.line for shape in recipe.shapes
                                     if shape.layer == layer and shape.net in (first, second)
-                                    and not (shape.region.sized(1) & touch.sized(1)).is_empty()})
+                                    and not (shape.region.sized(1) & touch.sized(1)).is_empty()} - {0})
                     raise RecipeError(f"{recipe.where(lines[0] if lines else 0)}: {layer} of {first} and "
                                       f"{second} touch at ({where.x / 1000:.3f}, {where.y / 1000:.3f}) um")
     activ = db.Region()
@@ -401,7 +418,6 @@ def draw(recipe):
     # rails and taps
     for rail, span in (("VSS", abut["rail_vss"]), ("VDD", abut["rail_vdd"])):
         box = db.Box(0, span[0], width, span[1])
-        drawn["metal1"].insert(box)
         top.shapes(index["metal1_pin"]).insert(box)
         top.shapes(index["metal1_text"]).insert(db.Text(rail, db.Trans(width // 2, (span[0] + span[1]) // 2)))
     for name in DEVICE_LAYERS:
@@ -449,6 +465,8 @@ def build(recipe, geometry, out):
     place(recipe, geometry)
     check_sharing(recipe)
     resolve(recipe)
+    add_rails(recipe)
+    check_template(recipe)
     check_shorts(recipe)
     layout = draw(recipe)
     write(layout, out)

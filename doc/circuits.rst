@@ -1,0 +1,130 @@
+Circuits
+========
+
+The library contains two cells built from gate diffusion input (GDI) stages, a 2-input multiplexer (etal_mux2_1) and a full adder (etal_fa_1). Every device is an sg13_lv_nmos or sg13_lv_pmos with L = 0.13 µm and one finger. Every NMOS bulk is on VSS and every PMOS bulk on VDD. Internal devices are 0.50 µm (NMOS) and 0.75 µm (PMOS) wide, and each output is driven by an inverter of 0.74 µm and 1.12 µm, the sizes of sg13g2_inv_1.
+
+An input may reach a source or drain inside the cell (the diffusion_inputs listed in the cell's toml), but no output is connected to an input through a channel. Every output is the drain of a complementary inverter.
+
+etal_mux2_1
+-----------
+
+The cell computes X = S ? A1 : A0. An inverter makes SN from S. Two transmission gates drive the internal node M, one passing A0 while S is low and the other passing A1 while S is high. M is buffered to X by two inverters (M to XN, then XN to X).
+
+.. table:: etal_mux2_1 devices
+
+   ======  ====  =====  ====  ======  ======
+   device  type  drain  gate  source  W (µm)
+   ======  ====  =====  ====  ======  ======
+   XN1     nmos  SN     S     VSS     0.50
+   XP1     pmos  SN     S     VDD     0.75
+   XN2     nmos  M      SN    A0      0.50
+   XP2     pmos  M      S     A0      0.75
+   XN3     nmos  M      S     A1      0.50
+   XP3     pmos  M      SN    A1      0.75
+   XN4     nmos  XN     M     VSS     0.50
+   XP4     pmos  XN     M     VDD     0.75
+   XN5     nmos  X      XN    VSS     0.74
+   XP5     pmos  X      XN    VDD     1.12
+   ======  ====  =====  ====  ======  ======
+
+etal_fa_1
+---------
+
+The full adder implements the equations of PEG-FA Design 1 in "Energy-efficient GDI full adder cells AEG-FA and PEG-FA" (section III.B, Eq. 9 and Eq. 10)::
+
+   S  = A xor B xor CI
+   CO = CI (A xor B) + A (A xnor B)
+
+Unlike the paper's cell, both outputs are restored by inverters, so the carry passes from CI to CO through gates and never through a channel.
+
+P = A xor B is formed by a transmission gate and a powered inverter. The transmission gate passes B while A is low (NMOS gate AN, PMOS gate A). The powered inverter has B on both gates, its PMOS source on A and its NMOS source on AN, so it drives the inverse of B at full swing while A is high. An inverter makes PN from P.
+
+SN = P xnor CI repeats the structure one level on. A transmission gate passes CI while P is high, and a powered inverter with CI on both gates and its sources on PN (PMOS) and P (NMOS) drives the inverse of CI while P is low. The output inverter makes S = P xor CI.
+
+For the carry, an inverter makes CIN from CI. Two transmission gates select CON = P ? CIN : AN, passing CIN while P is high and AN while P is low. The output inverter makes CO = P ? CI : A, which is Eq. 10 because A equals B whenever P is low.
+
+.. table:: etal_fa_1 devices
+
+   ======  ====  =====  ====  ======  ======
+   device  type  drain  gate  source  W (µm)
+   ======  ====  =====  ====  ======  ======
+   XN1     nmos  AN     A     VSS     0.50
+   XP1     pmos  AN     A     VDD     0.75
+   XN2     nmos  P      AN    B       0.50
+   XP2     pmos  P      A     B       0.75
+   XN3     nmos  P      B     AN      0.50
+   XP3     pmos  P      B     A       0.75
+   XN4     nmos  PN     P     VSS     0.50
+   XP4     pmos  PN     P     VDD     0.75
+   XN5     nmos  SN     P     CI      0.50
+   XP5     pmos  SN     PN    CI      0.75
+   XN6     nmos  SN     CI    P       0.50
+   XP6     pmos  SN     CI    PN      0.75
+   XN7     nmos  S      SN    VSS     0.74
+   XP7     pmos  S      SN    VDD     1.12
+   XN8     nmos  CIN    CI    VSS     0.50
+   XP8     pmos  CIN    CI    VDD     0.75
+   XN9     nmos  CON    P     CIN     0.50
+   XP9     pmos  CON    PN    CIN     0.75
+   XN10    nmos  CON    PN    AN      0.50
+   XP10    pmos  CON    P     AN      0.75
+   XN11    nmos  CO     CON   VSS     0.74
+   XP11    pmos  CO     CON   VDD     1.12
+   ======  ====  =====  ====  ======  ======
+
+Output levels
+-------------
+
+The levels were simulated on the schematic netlists in ngspice, with no layout parasitics, at two corners:
+
+.. table:: Corners
+
+   ===============  ======  ======  ===========
+   corner           models  vdd     temperature
+   ===============  ======  ======  ===========
+   typ_1p20V_25C    mos_tt  1.20 V  25 °C
+   slow_1p08V_125C  mos_ss  1.08 V  125 °C
+   ===============  ======  ======  ===========
+
+Each cell is stepped through every input vector in binary order with 100 ps input edges, and every output is loaded with 300 fF, the largest load of the Liberty tables. Each vector is held for 10 ns and the outputs are sampled 10 ps before the next edge. The hold is twice the slowest settling to within 1 % of vdd seen over every vector of both cells (5.0 ns at the slow corner). The expected value of each output is computed from the function in the cell's toml. An output passes when every high is within 10 % of vdd from vdd and every low within 10 % of vdd from 0.
+
+.. table:: Output levels, from ``$PYTHON_EXE benches/levels.py`` run on 2026-12-20
+
+   ===========  ===============  ======  ================  ================  ====
+   cell         corner           output  lowest high (mV)  highest low (mV)  pass
+   ===========  ===============  ======  ================  ================  ====
+   etal_mux2_1  typ_1p20V_25C    X       1200.000          0.000             yes
+   etal_mux2_1  slow_1p08V_125C  X       1079.985          0.001             yes
+   etal_fa_1    typ_1p20V_25C    CO      1200.000          0.000             yes
+   etal_fa_1    typ_1p20V_25C    S       1200.000          0.000             yes
+   etal_fa_1    slow_1p08V_125C  CO      1079.985          0.001             yes
+   etal_fa_1    slow_1p08V_125C  S       1079.985          0.001             yes
+   ===========  ===============  ======  ================  ================  ====
+
+Every sampled level is within 15 µV of its rail at both corners.
+
+Carry ripple
+------------
+
+When a full adder passes CI to CO through a channel, the carry chain of a ripple adder becomes a single RC ladder driven from the chain input. Its delay then grows faster than the sum of single-cell arcs, each of which was measured with a lumped load. This was simulated at typ_1p20V_25C for etal_fa_1 and for peg_fa18 (tests/cases/peg_fa18.spice), an 18-device reconstruction of PEG-FA Design 1 made from the equations and text of the paper, whose figure is missing from our copy. In peg_fa18, P = A xor B and PN = A xnor B are built in parallel, each from a transmission gate and a powered inverter. S = P xor CI is built from another such pair, and CO = P ? CI : A is selected by two transmission gates. All its devices have the internal sizes of etal_fa_1.
+
+Eight cells are chained with every bit propagating (A = 1, B = 0). CI of bit 0 is stepped with a 100 ps ramp, CO of bit 7 is loaded with 10 fF and the S outputs are open. The chain delay runs from CI of bit 0 to CO of bit 7 at 50 % of vdd. The CI capacitance is the charge drawn by the CI pin of a lone cell with open outputs over one edge, divided by vdd.
+
+For the single-cell arcs, one lone cell per bit and edge is driven by an ideal ramp with the 20-80 % slew seen at CI of the same bit in the chain. It is loaded with one CI capacitance, or with 10 fF for bit 7 as in the chain. The ratio is the chain delay divided by the sum of the eight single-cell delays. The last column gives the range of the chain delay divided by eight times one cell's delay, over bits 0 to 6.
+
+.. table:: Carry ripple, 8 bits, typ_1p20V_25C, from ``$PYTHON_EXE benches/ripple.py`` run on 2026-12-20
+
+   =========  ====  =============  ==============  ====================  =====  ============
+   cell       edge  CI cap (fF)    chain (ps)      sum of cells (ps)     ratio  8 x one cell
+   =========  ====  =============  ==============  ====================  =====  ============
+   peg_fa18   rise  7.27           1263.5          882.7                 1.43   1.21 to 3.41
+   peg_fa18   fall  7.27           1046.7          851.6                 1.23   1.01 to 2.62
+   etal_fa_1  rise  10.10          1040.6          1037.6                1.00   0.97 to 1.01
+   etal_fa_1  fall  10.09          1108.9          1135.8                0.98   0.94 to 0.98
+   =========  ====  =============  ==============  ====================  =====  ============
+
+In etal_fa_1 the CI slew is the same in bits 1 to 7 (48 ps rising, 45 ps falling) and the single-cell delay is 129 ps rising and 141 ps falling in each of them. The arcs add up to the chain delay within 3 %.
+
+In peg_fa18 the CI slew grows from 60 ps at bit 0 to 1490 ps (rising) and 949 ps (falling) at bit 7, and the single-cell delay grows with it from 46 ps at bit 0 to 131 ps at bit 6 (rising). Even with each bit given its own in-chain slew, the chain delay is 1.43 times (rising) and 1.23 times (falling) the sum of its arcs. With one cell's delay taken eight times the ratio depends on the slew chosen and reaches 3.41 only with the 60 ps slew of the chain input. The factor of 4.5 of the Elmore estimate (36RC against 8RC) is not reached. A timing flow that propagates slews through single-cell tables starts from the 60 ps input slew and sees none of the slew growth caused by the downstream ladder. Because the single-cell delay rises with slew, its ratio can be expected between 1.43 and 3.41 when rising. This range is inferred and was not simulated.
+
+The chain of etal_fa_1 is the faster of the two when rising (1041 ps against 1264 ps) and 6 % slower when falling (1109 ps against 1047 ps).
