@@ -1,3 +1,4 @@
+import subprocess
 import sys
 from pathlib import Path
 
@@ -105,3 +106,9 @@ def test_inverter_level_matches_operating_point():
     assert static["static_high"] > 1.19
     assert abs(transient["Y"][0] - static["static_high"]) < 1e-4
     assert abs(transient["Y"][1] - static["static_low"]) < 1e-4
+
+
+def test_cells_reach_full_swing():
+    result = subprocess.run([sys.executable, str(levels.kit.PROJECT / "benches/levels.py")],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr

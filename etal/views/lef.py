@@ -204,13 +204,9 @@ def macro_text(name, gds_path, metadata_path):
 def default_cells(cells_dir, gds_dir):
     if not cells_dir.is_dir():
         raise ViewError(f"no cells folder {cells_dir}")
-    names = sorted(
-        path.name
-        for path in cells_dir.iterdir()
-        if path.is_dir() and (gds_dir / f"{path.name}.gds").is_file()
-    )
+    names = sorted(path.name for path in cells_dir.iterdir() if (path / f"{path.name}.toml").is_file())
     if not names:
-        raise ViewError(f"no cell under {cells_dir} has a GDS in {gds_dir}")
+        raise ViewError(f"no cell metadata under {cells_dir}")
     return names
 
 
@@ -224,7 +220,7 @@ def main(argv=None):
         prog="python -m etal.views.lef",
         description="Write the LEF abstracts of the etal cells.",
     )
-    parser.add_argument("cells", nargs="*", help="cell names (default: every cell folder with a GDS)")
+    parser.add_argument("cells", nargs="*", help="cell names (default: every cell with metadata)")
     parser.add_argument("--gds-dir", type=Path, default=kit.BUILD / "gds")
     parser.add_argument("--cells-dir", type=Path, default=kit.PROJECT / "cells")
     parser.add_argument("--out", type=Path, default=kit.BUILD / "lef" / "etal.lef")

@@ -1,0 +1,74 @@
+Design review
+=============
+
+The plan was reviewed in two rounds. The first round gave findings R1 to R11, the second round gave case S1. Each row names the failing case, its severity, what the project does about it and the test or run that covers it. A row whose test comes with a later part of release 0.1 or with a later release names that part, and the part stands in signoff/pending until it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - R1
+     - The kit's cells disagree on interior edges (NWell bottom at 1.75 um in 72 of 84 cells, lower in twelve), so a rule table that demands unanimity is never written.
+     - high
+     - The abutment profile (rails, tap Activ, NWell and pSD extents at the sides, tap contact grid) must be unanimous; interior values take the strict majority, which sg13g2_xor2_1 must hold, with the differing cells listed. Building the table showed that how far NWell and pSD reach past the sides also differs (NWell 240 nm in 80 and 81 cells, pSD 70 nm in 75 to 78 cells per side), so each reach is an interior entry per side.
+     - tests/test_rules.py: the table built from the kit equals tech/sg13g2_rules.toml, each of the 84 cells passes the profile, a 2 against 2 split fails, a 3 against 2 split picks the three in both orders, a tap contact moved by 5 nm fails naming the cell.
+   * - R2
+     - On a routed block's GDS the decks meet via cells without prBoundary, a top cell holding every metal, fill cells and flip-flops with a low NWell, and fail.
+     - high
+     - Block mode of the decks: placement from the DEF or ODB, each CORE master judged once, the top judged only by rules that span cells, via and fill cells named as not judged.
+     - Comes with the decks on routed blocks in release 0.3 (brief:0.3:deck:block_mode, brief:0.3:fault:merged_case).
+   * - R3
+     - Generators that write the committed views in place make the rebuilt check compare a file with itself, and the block flow can read a Liberty while it is rewritten.
+     - high
+     - Every generator writes under build/ only; ``make views`` copies to tech/ and lef/ and CI never runs it; [[rebuilt]] compares the committed copies with build/.
+     - The [[fault]] moved_pin of signoff/etal.toml lengthens the S pin of etal_mux2_1 in its recipe and must fail rebuilt. The block's start after the typical Liberty comes with the routed block.
+   * - R4
+     - Characterisation of every arc at two corners overruns a 2-core CI budget of 60 minutes.
+     - high
+     - Stage times are printed by every ``make test``; characterisation budget and its 10 ps step test come with the Liberty.
+     - ``make test`` prints the stage table (etal/stage.py); the timed runs are recorded in doc/budget.rst. The 10 ps against 1 ps test comes with the characterisation.
+   * - R5
+     - A simulation with no limit can stall CI with no arc named.
+     - medium
+     - Limits are counts, never seconds; a failed run or a missing measurement fails with cell, arc (or vector) and corner named.
+     - tests/test_levels.py: an ngspice error, a time-step failure and a missing measurement each fail naming cell, corner and vector. The characterisation's own tests come with the Liberty.
+   * - R6
+     - A rule that every pin takes a Via1 in every Metal2 track phase fails the kit's own cells and would widen GDI cells by several sites.
+     - medium
+     - Phase coverage is reported for etal and kit cells alike; the gate is OpenROAD's pin access on a test row (``make access``).
+     - Comes with the template deck (brief:0.1:deck:template).
+   * - R7
+     - case_fa12 as a separate configuration would be a row cell needing a Liberty its reduced swing cannot give.
+     - medium
+     - case_fa12 is a [[cell]] with ``row = false``, stated levels, no Liberty and a CLASS BLOCK LEF of its own.
+     - Comes with release 0.2 (brief:0.2:cell:case_fa12).
+   * - R8
+     - A crashing deck exits 1 like a finding; a broken copy off the site grid trips other rules; float comparisons fail clean cells.
+     - medium
+     - Integer database units throughout; decks catch every exception and exit 2; broken copies move boundary, rails, taps and implants together; a 0.005 um copy beside the 0.01 um one; clean cells of several widths.
+     - The rule table and layout generator work in integer nm and exit 2 on any error (tests/test_rules.py, tests/test_layout.py). The deck tests come with the template deck.
+   * - R9
+     - With every unbuilt item pending, release 0.1 cannot be tagged before 0.2 and 0.3 are built.
+     - medium
+     - No fix that eases the rule. Rows are keyed by release so that each milestone's remainder reads at a glance.
+     - signoff/pending, printed by every CI run.
+   * - R10
+     - A modified-GDI pass device with its bulk on a rail loses a threshold, so an output driven through it misses 80 % of vdd at the slow corner.
+     - medium
+     - Every library output is the drain of a complementary inverter. Both cells reach full swing on their schematics at both corners.
+     - doc/circuits.rst, output levels from benches/levels.py; tests/test_levels.py runs the bench on both cells at both corners. signoff's logic and arcs checks come with the Liberty.
+   * - R11
+     - Tap contacts of flipped rows sharing a rail overlap off the kit's grid and break CntB.a1, CntB.b and CntB.b2; pSD must reach 0.30 um past a PMOS gate.
+     - high
+     - The tap contact grid (160 nm squares centred at x = 0.24 + 0.48 k um) is part of the abutment profile and the generator places tap contacts on it. PMOS Activ ends at 3.04 um.
+     - signoff's abutment and drc checks on both cells in every CI run.
+   * - S1
+     - A cell that passes CI to CO through a transmission gate turns a ripple-carry chain into one RC ladder, so per-cell arcs from an ideal ramp make block timing optimistic, and the release 0.2 restoration deck would reject the cell.
+     - high
+     - etal_fa_1 keeps the equations of PEG-FA Design 1 but drives S and CO from inverters (22 devices, not 18). The case held: in an 8-bit chain the 18-device reconstruction's carry delay is 1.43 times (rising) and 1.23 times (falling) the sum of its arcs, etal_fa_1's is 1.00 and 0.98 times.
+     - doc/circuits.rst, carry ripple, from benches/ripple.py. The restoration deck comes with release 0.2 (brief:0.2:deck:restoration).
