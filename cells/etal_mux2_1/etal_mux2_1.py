@@ -40,8 +40,8 @@ pin("S", 1200, BOTTOM)
 
 # inverted select, in the channel and above the pmos row
 strap("N1", "right", 2360)
-contact("SN", 955, 1460)
-poly("SN", (955, 1460), (955, LOW), (1650, LOW))
+contact("SN", 955, LOW_PAD)
+poly("SN", (955, LOW_PAD), (955, LOW), (1650, LOW))
 strap("P1", "right", TOP)
 metal("SN", (815, TOP), (2160, TOP))
 gate("P3", TOP)
