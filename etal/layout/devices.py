@@ -1,3 +1,4 @@
+import os
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
@@ -55,10 +56,13 @@ def generate(specs, out_dir):
     if not rcfile.is_file():
         raise DeviceError(f"kit magicrc missing: {rcfile}")
     log = out_dir / "magic.log"
+    # magic 8.3 crashes at start-up when HOME is unset
+    env = dict(os.environ)
+    env.setdefault("HOME", str(out_dir))
     with open(log, "w") as handle:
         result = subprocess.run(
             ["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), tcl.name],
-            cwd=out_dir, stdin=subprocess.DEVNULL, stdout=handle, stderr=subprocess.STDOUT)
+            cwd=out_dir, env=env, stdin=subprocess.DEVNULL, stdout=handle, stderr=subprocess.STDOUT)
     if result.returncode != 0:
         raise DeviceError(f"magic exited {result.returncode}, see {log}")
     missing = [spec.name for spec in specs if not (out_dir / f"{spec.name}.gds").is_file()]
