@@ -71,4 +71,4 @@ The plan was reviewed in two rounds. The first round gave findings R1 to R11, th
      - A cell that passes CI to CO through a transmission gate turns a ripple-carry chain into one RC ladder, so per-cell arcs from an ideal ramp make block timing optimistic, and the release 0.2 restoration deck would reject the cell.
      - high
      - etal_fa_1 keeps the equations of PEG-FA Design 1 but drives S and CO from inverters (22 devices, not 18). The case held: in an 8-bit chain the 18-device reconstruction's carry delay is 1.43 times (rising) and 1.23 times (falling) the sum of its arcs, etal_fa_1's is 1.00 and 0.98 times.
-     - doc/circuits.rst, carry ripple, from benches/ripple.py. The restoration deck comes with release 0.2 (brief:0.2:deck:restoration).
+     - doc/circuits.rst, carry ripple, from benches/ripple.py; tests/test_ripple.py holds etal_fa_1's ratio between 0.9 and 1.1 and the reconstruction's at 1.15 or more. The restoration deck comes with release 0.2 (brief:0.2:deck:restoration).

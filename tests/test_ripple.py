@@ -1,0 +1,26 @@
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import ripple  # noqa: E402
+
+
+@pytest.fixture(scope="module")
+def results():
+    cases = ["etal_fa_1", "peg_fa18"]
+    with ThreadPoolExecutor(max_workers=len(cases)) as pool:
+        return dict(zip(cases, pool.map(ripple.measure, cases)))
+
+
+# case S1 of the design review: per-cell arcs must add up to the chain's carry delay
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_gate_driven_carry_adds_up(results, edge):
+    assert 0.9 <= results["etal_fa_1"][edge]["ratio"] <= 1.1
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_channel_driven_carry_is_optimistic(results, edge):
+    assert results["peg_fa18"][edge]["ratio"] >= 1.15
