@@ -10,6 +10,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from etal import kit  # noqa: E402
+from etal.logic import FunctionError, compile_function  # noqa: E402,F401
 
 CORNERS = {
     "typ_1p20V_25C": ("mos_tt", 1.20, 25),
@@ -30,10 +31,6 @@ class SimulationError(Exception):
     pass
 
 
-class FunctionError(Exception):
-    pass
-
-
 @dataclass
 class Cell:
     name: str
@@ -44,74 +41,6 @@ class Cell:
     power: str
     ground: str
     functions: dict
-
-
-# logic functions
-
-TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([&|^!()]))")
-
-
-def tokenize(text):
-    tokens = []
-    position = 0
-    text = text.rstrip()
-    while position < len(text):
-        match = TOKEN.match(text, position)
-        if not match:
-            raise FunctionError(f"bad character at {position} in {text!r}")
-        tokens.append(match.group(1) or match.group(2))
-        position = match.end()
-    return tokens
-
-
-def compile_function(text, names):
-    """Parse with the C precedence ! & ^ | and return a callable on a dict of pin values."""
-    tokens = tokenize(text)
-    position = 0
-
-    def peek():
-        return tokens[position] if position < len(tokens) else None
-
-    def take():
-        nonlocal position
-        token = peek()
-        if token is None:
-            raise FunctionError(f"unexpected end of {text!r}")
-        position += 1
-        return token
-
-    def binary(operator, operand, combine):
-        def parse():
-            left = operand()
-            while peek() == operator:
-                take()
-                right = operand()
-                left = (lambda a, b: lambda v: combine(a(v), b(v)))(left, right)
-            return left
-        return parse
-
-    def unary():
-        token = take()
-        if token == "!":
-            inner = unary()
-            return lambda v: 1 - inner(v)
-        if token == "(":
-            inner = either()
-            if take() != ")":
-                raise FunctionError(f"unbalanced parenthesis in {text!r}")
-            return inner
-        if token in names:
-            return lambda v: v[token]
-        raise FunctionError(f"unexpected {token!r} in {text!r}")
-
-    both = binary("&", unary, lambda a, b: a & b)
-    differ = binary("^", both, lambda a, b: a ^ b)
-    either = binary("|", differ, lambda a, b: a | b)
-
-    function = either()
-    if peek() is not None:
-        raise FunctionError(f"unexpected {peek()!r} in {text!r}")
-    return function
 
 
 # cell data

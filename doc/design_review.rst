@@ -30,13 +30,13 @@ The plan was reviewed in two rounds. The first round gave findings R1 to R11, th
    * - R4
      - Characterisation of every arc at two corners overruns a 2-core CI budget of 60 minutes.
      - high
-     - Stage times are printed by every ``make test``; characterisation budget and its 10 ps step test come with the Liberty.
-     - ``make test`` prints the stage table (etal/stage.py); the timed runs are recorded in doc/budget.rst. The 10 ps against 1 ps test comes with the characterisation.
+     - Stage times are printed by every ``make test``. Characterisation runs at a 10 ps maximum step and stops each point's transient from that point's slew and load. The two release 0.1 cells take 31.6 core-minutes, so the 40 core-minute budget of release 0.2 is not met by this method yet; the runs must be shortened before the release 0.2 cells land.
+     - ``make test`` prints the stage table (etal/stage.py); runs are recorded in doc/budget.rst and doc/characterisation.rst. tests/test_characterise.py compares one point at 10 ps with the same point at 1 ps within 1 ps.
    * - R5
      - A simulation with no limit can stall CI with no arc named.
      - medium
      - Limits are counts, never seconds; a failed run or a missing measurement fails with cell, arc (or vector) and corner named.
-     - tests/test_levels.py: an ngspice error, a time-step failure and a missing measurement each fail naming cell, corner and vector. The characterisation's own tests come with the Liberty.
+     - tests/test_levels.py: an ngspice error, a time-step failure and a missing measurement each fail naming cell, corner and vector. tests/test_characterise.py: a netlist with a missing port, an ngspice error and a missing measurement each fail naming cell, arc and corner.
    * - R6
      - A rule that every pin takes a Via1 in every Metal2 track phase fails the kit's own cells and would widen GDI cells by several sites.
      - medium
@@ -61,7 +61,7 @@ The plan was reviewed in two rounds. The first round gave findings R1 to R11, th
      - A modified-GDI pass device with its bulk on a rail loses a threshold, so an output driven through it misses 80 % of vdd at the slow corner.
      - medium
      - Every library output is the drain of a complementary inverter. Both cells reach full swing on their schematics at both corners.
-     - doc/circuits.rst, output levels from benches/levels.py; tests/test_levels.py runs the bench on both cells at both corners. signoff's logic and arcs checks come with the Liberty.
+     - doc/circuits.rst, output levels from benches/levels.py; tests/test_levels.py runs the bench on both cells at both corners. signoff's logic and arcs checks pass on both cells at both corners in every CI run.
    * - R11
      - Tap contacts of flipped rows sharing a rail overlap off the kit's grid and break CntB.a1, CntB.b and CntB.b2; pSD must reach 0.30 um past a PMOS gate.
      - high

@@ -29,7 +29,7 @@ def build_all(rules, out):
 def rules():
     if not RULES.is_file():
         result = subprocess.run([sys.executable, "-m", "etal.rules"], cwd=kit.PROJECT,
-                                capture_output=True, text=True, timeout=120)
+                                capture_output=True, text=True)
         assert result.returncode == 0, result.stderr
     return cell.load_rules(RULES)
 
@@ -106,6 +106,6 @@ def test_recipe_error(rules, built, tmp_path, name, calls, problem):
 
 def test_unknown_cell_exits_2(rules):
     result = subprocess.run([sys.executable, "-m", "etal.layout", "nosuchcell"], cwd=kit.PROJECT,
-                            capture_output=True, text=True, timeout=60)
+                            capture_output=True, text=True)
     assert result.returncode == 2
     assert "no recipe for nosuchcell" in result.stderr

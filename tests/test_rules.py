@@ -28,7 +28,7 @@ def table():
 
 def run_rules(*arguments):
     return subprocess.run([sys.executable, "-m", "etal.rules", *map(str, arguments)],
-                          cwd=kit.PROJECT, capture_output=True, text=True, timeout=120)
+                          cwd=kit.PROJECT, capture_output=True, text=True)
 
 
 # table

@@ -1,0 +1,179 @@
+Characterisation
+================
+
+``python -m etal.characterise`` writes the Liberty libraries of the cells from ngspice runs on their extracted netlists. Each library is complete, with a header in the form of the kit's sg13g2_stdcell Liberty, and holds every characterised cell. The libraries are build/lib/etal_typ_1p20V_25C.lib and build/lib/etal_slow_1p08V_125C.lib.
+
+The netlist of a cell is build/extracted/NAME.spice, which ``signoff extract signoff/etal.toml NAME`` writes from the layout. It is the flat Magic extraction with wiring capacitance that signoff simulates again, with the ports in the order of the schematic's .subckt line. Pins, directions and output functions come from cells/NAME/NAME.toml and the area from the SIZE of the cell in build/lef/etal.lef. Without arguments every cell with a toml is characterised, and a cell that has no extracted netlist fails the run.
+
+Corners
+-------
+
+Each run loads the device models as signoff does, with ``.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib SECTION`` and the PSP103 model from libs.tech/ngspice/osdi/psp103.osdi.
+
+.. table:: Corners
+
+   ===============  =============  =======  ===========  =====================
+   corner           model section  vdd      temperature  library
+   ===============  =============  =======  ===========  =====================
+   typ_1p20V_25C    mos_tt         1.20 V   25 °C        etal_typ_1p20V_25C
+   slow_1p08V_125C  mos_ss         1.08 V   125 °C       etal_slow_1p08V_125C
+   ===============  =============  =======  ===========  =====================
+
+The nom_voltage, nom_temperature and operating_conditions of each library are those of its corner, with process 1.
+
+Library conventions
+-------------------
+
+.. table:: Units and thresholds
+
+   ========================  ==========================================
+   item                      value
+   ========================  ==========================================
+   time                      1 ns
+   capacitance               1 pF
+   voltage, current          1 V, 1 µA
+   leakage power             1 pW
+   internal energy           1 pJ (capacitance unit times voltage unit squared)
+   delay thresholds          50 % of vdd on input and output
+   slew thresholds           20 % and 80 % of vdd
+   slew_derate_from_library  1
+   ========================  ==========================================
+
+Delay and energy tables use the kit's templates TIMING_DELAY_7x7ds1 and POWER_7x7ds1, with input transitions of 0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263 and 2.5074 ns and loads of 0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18 and 0.3 pF. The input pin energies use passive_POWER_7x1ds1 over the same transitions. Every output has max_capacitance 0.3 and every pin max_transition 2.5074.
+
+Input edge
+----------
+
+Every input is driven by an ideal voltage source with a straight rail-to-rail ramp. An input transition of the table is the 20-80 % time of that ramp, so the ramp lasts the table value divided by 0.6 and its 50 % point lies at its middle. A transition of 0.0186 ns is therefore a 31 ps ramp, and 2.5074 ns a 4.179 ns ramp.
+
+This is how signoff builds its input edge. ``signoff help models`` states that the arcs check uses the library's thresholds and driver waveform, a straight ramp unless the library gives another, and it scales the ramp by slew_derate_from_library over the span between the slew thresholds. The kit's Liberty has slew_derate_from_library 1 with 20 % and 80 % thresholds, as these libraries do. Taking the table value as the full 0-100 % time would make every ramp 40 % shorter than signoff's.
+
+Arcs
+----
+
+The arcs are derived from the output functions. An input has an arc to an output in every side state (assignment of the other inputs) in which the output depends on it. The side state is positive unate when the output follows the input and negative unate when it inverts it.
+
+An input whose side states are all of one sense gets one timing group with no ``when``. An input with side states of both senses, such as the select pin of a multiplexer or any input of an exclusive OR, gets one timing group per sense, and its ``when`` is the sum of that sense's side states, so it allows exactly those. Each entry of a group's cell_rise, cell_fall, rise_transition and fall_transition tables is the largest value over the group's side states, that is the slowest side state at that point.
+
+.. table:: Timing groups of etal_mux2_1, X = (A1&S)|(A0&!S)
+
+   ======  ==============  =============  ===========
+   input   timing_sense    when           side states
+   ======  ==============  =============  ===========
+   A0      positive_unate                 A1=0 S=0, A1=1 S=0
+   A1      positive_unate                 A0=0 S=1, A0=1 S=1
+   S       positive_unate  !A0&A1         A0=0 A1=1
+   S       negative_unate  A0&!A1         A0=1 A1=0
+   ======  ==============  =============  ===========
+
+.. table:: Timing groups of etal_fa_1, S = A^B^CI and CO = (A&B)|(A&CI)|(B&CI), derived from its metadata
+
+   ======  ======  ==============  =================
+   output  input   timing_sense    when
+   ======  ======  ==============  =================
+   CO      A       positive_unate
+   CO      B       positive_unate
+   CO      CI      positive_unate
+   S       A       positive_unate  (!B&!CI)|(B&CI)
+   S       A       negative_unate  (!B&CI)|(B&!CI)
+   S       B       positive_unate  (!A&!CI)|(A&CI)
+   S       B       negative_unate  (!A&CI)|(A&!CI)
+   S       CI      positive_unate  (!A&!B)|(A&B)
+   S       CI      negative_unate  (!A&B)|(A&!B)
+   ======  ======  ==============  =================
+
+etal_mux2_1 has four timing groups and etal_fa_1 nine.
+
+Runs
+----
+
+One ngspice process serves one cell, input, side state, input edge and corner. It loads the models once and steps through its points with ``alterparam`` and ``reset``, one transient analysis per point. A side state in which the output switches is run at all 49 points of the grid, and one in which no output switches at the seven input transitions with the lightest load. Every output carries the point's load capacitor.
+
+The input ramp starts at 50 ps, after the DC operating point of the starting vector. Each transient stops after the ramp plus 2 ns plus five times 12 kΩ times the load (divided by the drive of the cell), capped at 100 ns. The 12 kΩ is about 2.5 times the output resistance of a drive 1 inverter at the slow corner (4.5 kΩ, from its 20-80 % slew into 0.3 pF). The longest transient lasts 24.2 ns.
+
+.. table:: ngspice settings
+
+   =====================  ============================================
+   setting                value
+   =====================  ============================================
+   threads                ``set num_threads=1``
+   maximum time step      10 ps
+   integration            ``method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15``, KLU
+   limits                 the number of points, ngspice's own iteration limits
+   =====================  ============================================
+
+The runs are shared among os.cpu_count() workers, each with its own folder build/char/workerN, which holds the deck and log of every run it made. The core-seconds of each run (user plus system time of its ngspice process), the wall-clock time and the totals per corner are written to build/char/summary.txt and printed.
+
+A run fails the whole characterisation, naming cell, arc and corner, when ngspice reports an error or exits non-zero, when any measurement is missing, when a pin of the toml is not a port of the netlist or a port has no pin, or when an output has not come within 2 % of vdd of its rail by the end of the run. A function in a toml that cannot be parsed fails naming the cell and output. No library is written after a failure.
+
+Measurements
+------------
+
+The delay runs from the input's 50 % point to the output's last 50 % crossing in the direction of its edge. The output slew is the time between the last 20 % and last 80 % crossings. The delay and slew of an output at a point do not change by more than 1 ps when the maximum step is reduced from 10 ps to 1 ps (tests/test_characterise.py).
+
+The supply energy of a point is vdd times the charge delivered by the VDD source from the start of the run to its end, less the source's final standing current over the same time, which takes the leakage out. Where an output rises, the supply also charges its load, and the load's C·vdd² is taken out of the rising edge's energy. When several outputs switch in one run, the remainder is shared equally among them. rise_power and fall_power of an output hold these energies for its rising and falling edges, each the mean over the side states of its timing group. An input pin's internal_power holds, for each of its edges, the supply energy in the side states in which no output switches, averaged over them. An input that switches an output in every side state (each input of etal_fa_1) has no such group.
+
+Pin capacitance is the charge delivered by the input source over the run, less its standing current, divided by vdd. It is taken at an input transition of 0.0966 ns into the lightest load. rise_capacitance is the largest over every side state of the input's rising edge and fall_capacitance the largest over those of its falling edge, and capacitance is the larger of the two. For a diffusion input this includes the internal node that the input charges through its pass gate.
+
+Leakage is taken at the DC operating point of every input vector, as vdd times the current of the VDD source. Each vector gets a leakage_power group with its ``when``, and cell_leakage_power is their mean. Current that a diffusion input sources into the cell is drawn from the gate driving it and is not in these figures. In etal_mux2_1 at A0=1 A1=0 S=0 (typ_1p20V_25C), VDD gives 100.5 pW and all sources together 177.3 pW.
+
+Hand calculations
+-----------------
+
+Two figures of etal_mux2_1 at typ_1p20V_25C are set against estimates from the device operating points of the same netlist. Both are tests in tests/test_characterise.py, with a bound of 30 %. Each is also tested in its plain form, the leakage as the off devices' drain currents alone and the capacitance as the drawn W·L·Cox plus overlap. Both plain forms miss the bound, as the figures below show. They stay in the tests as expected failures and in signoff/pending.
+
+With every input low, the supply current is the drain current of the off devices with the full supply across them, plus the gate tunnelling current of the on devices whose gates the supply holds. The other leakage paths of this state end on the input sources.
+
+.. table:: Leakage of etal_mux2_1 at A0=0 A1=0 S=0, typ_1p20V_25C
+
+   ==============================================  ===========
+   item                                            current
+   ==============================================  ===========
+   off drain current, XN1 (x8)                     9.64 pA
+   off drain current, XN4 (x4)                     9.64 pA
+   off drain current, XP5 (x5)                     45.65 pA
+   gate current, XP1 (x6)                          9.70 pA
+   gate current, XP4 (x1)                          9.70 pA
+   gate current, XN2 (x2)                          11.61 pA
+   gate current, XN5 (x7)                          19.78 pA
+   estimate                                        115.7 pA
+   Liberty, 140.08 pW / 1.2 V                      116.7 pA
+   ==============================================  ===========
+
+The Liberty figure is 0.9 % above the estimate. Gate tunnelling carries 44 % of this state's leakage, so a sum of the off devices' drain currents alone (64.9 pA) falls 44 % short.
+
+The capacitance of S, which reaches only gates, is estimated as the gate capacitance of the four devices it drives plus the wiring capacitance on S in the extracted netlist. The gate figures are the PSP103 model's own at the operating point with every input low: the intrinsic oxide capacitance W·L·Cox over the effective channel length (lp_cox) and the source and drain overlaps (cgsol, cgdol). The effective length is far below the drawn 0.13 µm. With the drawn W·L and Cox from TOXO (15.4 fF/µm² NMOS, 17.5 fF/µm² PMOS) plus the same overlaps and wiring, the estimate is 8.54 fF, and the Liberty figure lies 42 % below it.
+
+.. table:: Capacitance of S, typ_1p20V_25C
+
+   ==================================  =========  ========  ========
+   device                              lp_cox     cgsol     cgdol
+   ==================================  =========  ========  ========
+   XN1 (x8), W 0.50 µm                 0.294 fF   0.241 fF  0.213 fF
+   XP1 (x6), W 0.75 µm                 0.320 fF   0.283 fF  0.283 fF
+   XP2 (x9), W 0.75 µm                 0.320 fF   0.260 fF  0.260 fF
+   XN3 (x3), W 0.50 µm                 0.294 fF   0.241 fF  0.241 fF
+   ==================================  =========  ========  ========
+
+The gates give 3.25 fF and the wiring on S 1.09 fF, an estimate of 4.35 fF. The Liberty capacitance of S is 4.94 fF, 14 % above it, which is the largest over the side states (A0=1 A1=0). Over the other side states S draws 3.51 fF (A0=0 A1=1) and 4.21 to 4.24 fF (A0 = A1, where X stands), so every side state lies within 20 % of the estimate.
+
+Run time
+--------
+
+The figures below are from ``$PYTHON_EXE -m etal.characterise``, run on 2026-12-20 on 8 workers over both cells, after ``signoff extract signoff/etal.toml etal_fa_1 etal_mux2_1``.
+
+.. table:: Run time
+
+   ===========  ===============  ====  =============
+   cell         corner           runs  core-minutes
+   ===========  ===============  ====  =============
+   etal_mux2_1  typ_1p20V_25C    25    3.13
+   etal_mux2_1  slow_1p08V_125C  25    3.35
+   etal_fa_1    typ_1p20V_25C    25    12.14
+   etal_fa_1    slow_1p08V_125C  25    12.99
+   both         both             100   31.61
+   ===========  ===============  ====  =============
+
+The run took 331 s of wall-clock time. Each 49-point run takes 13.1 to 34.2 core-seconds, about 0.3 to 0.7 s a point, each seven-point run 1.1 to 1.3 core-seconds and each leakage run 0.3 core-seconds. etal_fa_1 has 24 runs of 49 points per corner against twelve for etal_mux2_1, and its runs are longer. At 31.6 core-minutes for two cells, the budget of the design review (at most 40 core-minutes at release 0.2, with five more cells) is not met by this method, and the runs must be shortened before the release 0.2 cells land.
+
+``signoff run signoff/etal.toml`` reads both libraries in its two corners. On 2026-12-20 its liberty (30 items), arcs (142 items) and logic (13 items) checks passed for both cells at both corners.

@@ -8,10 +8,10 @@ On a fresh machine two commands do all the work:
 
 | command | what it does |
 | --- | --- |
-| `make` | measures the kit into the rule table, draws every cell and writes the LEF, all under build/ |
+| `make` | measures the kit into the rule table, draws every cell, writes the LEF, extracts and characterises every cell into Liberty at both corners and writes the Verilog models, all under build/ |
 | `make test` | installs pytest into `$PYTHON_EXE` when it is missing, rebuilds everything under build/, runs the tests and `signoff run signoff/etal.toml`, and prints the time of each stage |
 
-`make views` copies the generated views from build/ to the committed paths (tech/, lef/). CI runs `.ci/run`, which installs the Debian packages and pytest, calls `make test` and prints signoff/pending.
+`make views` copies the generated views from build/ to the committed paths (tech/, lef/, lib/, verilog/). CI runs `.ci/run`, which installs the Debian packages and pytest, calls `make test` and prints signoff/pending.
 
 ## Tools
 
@@ -20,7 +20,8 @@ On a fresh machine two commands do all the work:
 | `signoff` | the project's sign-off; only a last line of `SIGNOFF PASS` is signed off, `SIGNOFF OPEN` means that every failure is listed in signoff/pending |
 | `$PYTHON_EXE` | a Python 3.11 with the klayout module |
 | Magic | device generation with the kit's magicrc |
-| ngspice | the level and ripple benches |
+| ngspice | characterisation, the level and ripple benches |
+| Icarus Verilog | a test compiles the Verilog models |
 | IHP SG13G2 kit | under `$PDK_ROOT/ihp-sg13g2` |
 | OpenROAD-flow-scripts | under `$FLOW_HOME`, for the platform's make_tracks.tcl |
 
@@ -30,7 +31,7 @@ On a fresh machine two commands do all the work:
 | --- | --- |
 | cells/NAME/ | schematic (NAME.spice), layout recipe (NAME.py) and metadata (NAME.toml) of each cell |
 | etal/ | the rule table, layout generator and view writers |
-| tech/, lef/ | committed copies of generated views |
+| tech/, lef/, lib/, verilog/ | committed copies of generated views |
 | benches/ | ngspice benches |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest; tests/cases holds inputs the project writes, tests/faults the planted faults |
