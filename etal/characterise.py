@@ -758,16 +758,21 @@ def main(argv=None):
 
     names = options.cells or all_cells()
     corners = [CORNERS[name] for name in (options.corner or list(CORNERS))]
+    # runs of different corners may go side by side, so each set of corners has its own folders
+    root = kit.BUILD / "char" / "-".join(corner.name for corner in corners)
     start = time.monotonic()
     try:
         cells = [load_cell(name) for name in names]
         areas = {cell.name: lef_area(cell.name) for cell in cells}
         for cell in cells:
             print("\n".join(arc_list(cell)))
-        tables, results = characterise(cells, corners)
+        tables, results = characterise(cells, corners, root)
     except (CharacteriseError, kit.KitError) as error:
         print(f"error: {error}", file=sys.stderr)
-        return 1
+        return 2
+    except Exception as error:
+        print(f"error: characterisation crashed: {type(error).__name__}: {error}", file=sys.stderr)
+        return 2
 
     folder = kit.BUILD / "lib"
     folder.mkdir(parents=True, exist_ok=True)
@@ -777,7 +782,7 @@ def main(argv=None):
         print(f"wrote {path.relative_to(kit.PROJECT)}")
 
     text = summary(results, time.monotonic() - start, os.cpu_count() or 1)
-    (kit.BUILD / "char" / "summary.txt").write_text(text)
+    (root / "summary.txt").write_text(text)
     print(text, end="")
     return 0
 

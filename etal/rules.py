@@ -9,13 +9,8 @@ from pathlib import Path
 import klayout.db as db
 
 from etal import kit
+from etal.layers import ACTIV, BOUNDARY, CONT, METAL1, NWELL, PSD
 
-ACTIV = (1, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
-PSD = (14, 0)
-NWELL = (31, 0)
-BOUNDARY = (189, 4)
 
 REFERENCE_CELL = "sg13g2_xor2_1"
 OUT = kit.BUILD / "tech/sg13g2_rules.toml"

@@ -6,13 +6,8 @@ import klayout.db as db
 import pytest
 
 from etal import kit
+from etal.layers import ACTIV, BOUNDARY, CONT, GATPOLY, METAL1, METAL1_LABEL
 
-METAL1 = (8, 0)
-METAL1_LABEL = (8, 25)
-BOUNDARY = (189, 4)
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
 
 INVERTER_PINS = {"A": "input", "Y": "output", "VDD": "power", "VSS": "ground"}
 

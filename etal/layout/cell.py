@@ -5,18 +5,18 @@ from pathlib import Path
 
 import klayout.db as db
 
-from etal import kit
+from etal import kit, layers
 from etal.layout.devices import DeviceSpec, generate
 
 LAYERS = {
-    "activ": (1, 0),
-    "gatpoly": (5, 0),
-    "cont": (6, 0),
-    "metal1": (8, 0),
-    "metal1_pin": (8, 2),
-    "metal1_text": (8, 25),
-    "psd": (14, 0),
-    "nwell": (31, 0),
+    "activ": layers.ACTIV,
+    "gatpoly": layers.GATPOLY,
+    "cont": layers.CONT,
+    "metal1": layers.METAL1,
+    "metal1_pin": layers.METAL1_PIN,
+    "metal1_text": layers.METAL1_LABEL,
+    "psd": layers.PSD,
+    "nwell": layers.NWELL,
 }
 DEVICE_LAYERS = ("activ", "gatpoly", "cont", "metal1")
 RAILS = ("VDD", "VSS")

@@ -2,9 +2,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-NWELL = (31, 0)
+from etal.layers import ACTIV, GATPOLY, NWELL
 
 
 class MeasureError(Exception):
