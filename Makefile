@@ -3,10 +3,12 @@ STAGE = $(PYTHON) -m etal.stage
 SIGNOFF ?= signoff
 
 CELLS = $(sort $(notdir $(wildcard cells/*)))
+NPROC = $(shell nproc)
 
-.PHONY: all rules cells lef extract lib verilog views install pytest levels signoff test stages clean
+.PHONY: all rules cells lef extract lib lib-typ lib-slow verilog block decks template access kit-report views \
+	install pytest levels signoff test stages clean
 
-all: rules cells lef extract lib verilog
+all: rules cells lef extract lib verilog block decks
 
 rules:
 	$(PYTHON) -m etal.rules
@@ -23,8 +25,36 @@ extract:
 lib:
 	$(PYTHON) -m etal.characterise
 
+lib-typ:
+	$(PYTHON) -m etal.characterise --corner typ_1p20V_25C
+
+lib-slow:
+	$(PYTHON) -m etal.characterise --corner slow_1p08V_125C
+
+# the flow reads the typical Liberty at every stage, so it starts once that is built
+block:
+	$(if $(FLOW_HOME),,$(error FLOW_HOME is not set))
+	rm -rf build/block
+	mkdir -p build/block
+	$(MAKE) -C build/block -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/blocks/adders/config.mk \
+		NUM_CORES=$(NPROC)
+	$(PYTHON) -m etal.block
+
 verilog:
 	$(PYTHON) -m etal.views.verilog
+
+decks: template access kit-report
+
+# the template deck on every etal cell, with the Metal2 access figures
+template:
+	$(foreach cell,$(CELLS),$(PYTHON) -m etal.decks template build/gds/$(cell).gds --access &&) true
+
+# OpenROAD pin access of every etal cell at each site offset in R0 and MY
+access:
+	$(PYTHON) -m etal.access
+
+kit-report:
+	$(PYTHON) -m etal.decks.report
 
 # copies the generated views to the committed paths; CI never runs this
 views: all
@@ -55,8 +85,10 @@ stages:
 	$(STAGE) rules $(MAKE) --no-print-directory rules
 	$(STAGE) cells $(MAKE) --no-print-directory cells
 	$(STAGE) views $(MAKE) --no-print-directory lef
-	$(STAGE) characterise $(MAKE) --no-print-directory extract lib
+	$(STAGE) characterise $(MAKE) --no-print-directory extract lib-typ
+	$(STAGE) block+slow $(MAKE) --no-print-directory -j2 block lib-slow
 	$(STAGE) verilog $(MAKE) --no-print-directory verilog
+	$(STAGE) decks $(MAKE) --no-print-directory template access
 	$(STAGE) tests $(MAKE) --no-print-directory pytest
 	$(STAGE) signoff $(MAKE) --no-print-directory signoff
 

@@ -1,0 +1,50 @@
+module adders (clk, rst_n, a, b, ci, sel, s, co, x);
+  input clk;
+  input rst_n;
+  input [7:0] a;
+  input [7:0] b;
+  input ci;
+  input sel;
+  output [7:0] s;
+  output co;
+  output x;
+
+  wire [7:0] a_q;
+  wire [7:0] b_q;
+  wire ci_q;
+  wire sel_q;
+  wire [7:0] sum;
+  wire [8:0] carry;
+  wire pick;
+
+  // input registers
+  genvar index;
+  generate
+    for (index = 0; index < 8; index = index + 1) begin : in_reg
+      sg13g2_dfrbpq_1 a_reg (.D(a[index]), .CLK(clk), .RESET_B(rst_n), .Q(a_q[index]));
+      sg13g2_dfrbpq_1 b_reg (.D(b[index]), .CLK(clk), .RESET_B(rst_n), .Q(b_q[index]));
+    end
+  endgenerate
+  sg13g2_dfrbpq_1 ci_reg (.D(ci), .CLK(clk), .RESET_B(rst_n), .Q(ci_q));
+  sg13g2_dfrbpq_1 sel_reg (.D(sel), .CLK(clk), .RESET_B(rst_n), .Q(sel_q));
+
+  // 8-bit ripple-carry adder
+  assign carry[0] = ci_q;
+  generate
+    for (index = 0; index < 8; index = index + 1) begin : ripple
+      etal_fa_1 fa (.A(a_q[index]), .B(b_q[index]), .CI(carry[index]), .S(sum[index]), .CO(carry[index + 1]));
+    end
+  endgenerate
+
+  // select between the top sum bit and the carry out
+  etal_mux2_1 select (.A0(sum[7]), .A1(carry[8]), .S(sel_q), .X(pick));
+
+  // output registers
+  generate
+    for (index = 0; index < 8; index = index + 1) begin : out_reg
+      sg13g2_dfrbpq_1 s_reg (.D(sum[index]), .CLK(clk), .RESET_B(rst_n), .Q(s[index]));
+    end
+  endgenerate
+  sg13g2_dfrbpq_1 co_reg (.D(carry[8]), .CLK(clk), .RESET_B(rst_n), .Q(co));
+  sg13g2_dfrbpq_1 x_reg (.D(pick), .CLK(clk), .RESET_B(rst_n), .Q(x));
+endmodule

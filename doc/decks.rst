@@ -1,0 +1,222 @@
+Decks
+=====
+
+A deck is a module under etal/decks/ with one entry point, ``python -m etal.decks DECK FILE [options]``. It reads the rule table, the layout and, where it needs them, the metadata and the LEF, prints one line per finding and a summary, writes a KLayout report database for the marker browser and exits with 0 when clean, 1 on findings and 2 when it can't run. Release 0.1 holds the template deck described here.
+
+Template deck
+-------------
+
+``python -m etal.decks template FILE`` judges every row cell of a GDS, that is every cell holding a prBoundary box on 189/4, against the row template in the rule table build/tech/sg13g2_rules.toml (written by ``python -m etal.rules``). The layout is read in database units of 1 nm and every value and comparison is an integer. The boundary's lower-left corner is the origin for every rule except site.origin, so a cell moved as a whole trips only that rule.
+
+.. table:: Options
+
+   ================  ==============================================================================
+   option            meaning
+   ================  ==============================================================================
+   FILE              GDS holding the row cells; every one is judged
+   --cell NAME       judge only this row cell
+   --library         library mode: findings are reported and the exit code is 0
+   --lef LEF         LEF giving the pins of a cell that has no metadata (the kit's in library mode)
+   --rules TOML      rule table, default build/tech/sg13g2_rules.toml
+   --lyrdb OUT       report database, default build/decks/template/STEM.lyrdb
+   --cells DIR       folder of the metadata NAME/NAME.toml, default cells
+   --access          also print the Metal2 track access of every signal pin
+   --via NAME        Via1 definition to try for --access, repeatable, default every one
+   ================  ==============================================================================
+
+Rules
+~~~~~
+
+The values are those of the committed table and are read from the table at run time. A side profile is taken in a 1 nm strip inside the left and right edges of the boundary, and the reach is the width of the layer beyond that edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 56 26
+
+   * - rule
+     - requirement
+     - place of the finding
+   * - site.height
+     - The boundary is 3.780 um high.
+     - upper-left corner of the boundary
+   * - site.width
+     - The boundary width is a multiple of 0.480 um.
+     - lower-right corner of the boundary
+   * - site.origin
+     - The boundary's lower-left corner is at 0,0.
+     - that corner
+   * - rail.vss, rail.vdd
+     - Metal1 8/0 and a pin shape 8/2 cover the full width from y = -0.220 to 0.220 um (VSS) and from 3.560 to 4.000 um (VDD), and a VSS or VDD label 8/25 lies on the rail.
+     - lower-left corner of the uncovered part, or of the rail for a missing label
+   * - profile.metal1
+     - At each side Metal1 spans exactly the two rails and reaches 0 past the side.
+     - the side, at the lowest span that differs
+   * - profile.activ
+     - At each side tap Activ spans -0.150 to 0.150 um and 3.630 to 3.930 um and reaches 0 past the side.
+     - likewise
+   * - profile.nwell
+     - At each side NWell spans 1.750 to 4.170 um and reaches 0.240 um past the side.
+     - likewise
+   * - profile.psd
+     - At each side pSD spans -0.180 to 0.180 um and 1.760 to 3.600 um, each reaching 0.070 um past the side.
+     - likewise
+   * - tap.contacts
+     - Every Cont 6/0 that overlaps a rail is a 0.160 um square centred at x = 0.240 + 0.480 k, from y = -0.080 to 0.080 um under VSS or from 3.700 to 3.860 um under VDD, and each rail has one at least. A contact off the grid is reported against the nearest grid square.
+     - centre of the contact
+   * - interior.nwell_bottom
+     - The lowest NWell edge anywhere in the cell is at 1.750 um.
+     - left end of the lowest edge
+   * - interior.psd_bottom
+     - The lowest edge of the pSD that overlaps NWell is at 1.760 um.
+     - left end of the lowest edge
+   * - pin.metal1
+     - Every signal pin has a label 8/25 inside a pin shape 8/2 that lies wholly on Metal1 8/0. A label on the edge of its shape counts as inside.
+     - the label, or the boundary's origin when there is no label
+   * - upper.layers
+     - No shape on any datatype of Via1, Metal2, Via2, Metal3, Via3, Metal4, Via4, Metal5, TopVia1, TopMetal1, TopVia2 or TopMetal2 (layers 19, 10, 29, 30, 49, 50, 66, 67, 125, 126, 133 and 134 of the kit's sg13g2.lyp).
+     - lower-left corner of the layer's shapes, one finding per layer and datatype
+
+Signal pins are the input, output and inout pins of cells/NAME/NAME.toml, or the pins of the LEF macro whose USE is neither POWER nor GROUND. A cell that is off the site grid is reported by site.origin when its boundary is moved and by site.width when it is stretched, never by both, and the other rules see the same cell in its own frame.
+
+Output
+~~~~~~
+
+Each finding is one line, followed by one summary line::
+
+   etal_mux2_1 site.origin at (0.010, 0.000) um: measured (0.010, 0.000) um, expected (0.000, 0.000) um
+   template: 1 cells judged, 1 findings in 1 cells (site.origin 1)
+
+The place is in the coordinates of the file, and the measured and expected values are in the boundary's frame. The findings of a cell are printed in the order of the rules table. The report database holds one category per rule, including the rules without findings, and one item per finding with a box marker at the place and the measured and expected text. It opens in KLayout's marker browser with ``klayout FILE -m OUT.lyrdb``.
+
+.. table:: Exit codes
+
+   ====  ========================================================================================
+   code  meaning
+   ====  ========================================================================================
+   0     no finding, or library mode
+   1     one finding or more
+   2     can't run: a GDS that is missing, unreadable or not in 1 nm units, a layer that the kit's
+         sg13g2.lyp does not name, no row cell or no row cell NAME, a row cell with other than one
+         boundary box, a cell with neither metadata nor LEF macro, a rule table that is missing, not
+         TOML, lacks a key or holds a value that is not a whole number of nm, a missing kit, or any
+         other exception
+   ====  ========================================================================================
+
+On a single cell or a file of etal cells every rule applies and the exit code gates. In library mode the kit's sg13g2_stdcell.lef gives the pins of every cell that has no metadata, and the findings are reported with exit code 0. Only a run that can't judge exits 2.
+
+Broken copies and clean cells
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+tests/cases/template/make_copies.py writes the broken copies from build/gds/etal_mux2_1.gds and the blank cells from the rule table alone, under build/template/NAME/. A blank cell has the boundary, both rails with pins and labels, tap Activ, tap contacts on the grid, NWell and pSD, and no device. With ``--out`` the script writes one copy to a given path, which the faults use to replace build/gds/etal_mux2_1.gds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 34 50
+
+   * - copy
+     - change
+     - result
+   * - site_off_10nm
+     - every shape, boundary included, moved 0.010 um in x
+     - ``etal_mux2_1 site.origin at (0.010, 0.000) um: measured (0.010, 0.000) um, expected (0.000, 0.000) um``
+   * - site_off_5nm
+     - every shape moved 0.005 um in x
+     - ``etal_mux2_1 site.origin at (0.005, 0.000) um: measured (0.005, 0.000) um, expected (0.000, 0.000) um``
+   * - nwell_5nm
+     - the left NWell edge moved 0.005 um inward
+     - ``etal_mux2_1 profile.nwell at (0.000, 1.750) um: measured left [1.750, 4.170] reaching 0.235 um, expected [1.750, 4.170] reaching 0.240 um``
+   * - blank_9, blank_18, blank_19
+     - blank cells of 9, 18 and 19 sites
+     - no finding
+
+tests/test_template.py runs the script and the deck on each copy and asserts the whole finding line, so the rule, the place and the values. It also holds a case just past each limit (a height of 3.785 and 3.775 um, a width 5 nm over and under 9 sites, a tap contact 5 nm either way, a rail pin shape 5 nm short, a missing label, Metal1 5 nm past a side, tap Activ and pSD 5 nm short, NWell and PMOS pSD 5 nm low, a label 5 nm off its pin shape, a pin shape 5 nm past its Metal1, one shape on Metal2 or Via1), the lowest edge in both orders of two unequal edges and of two equal ones, and every case that must exit 2.
+
+Metal2 track access
+-------------------
+
+With ``--access`` the deck prints, for each signal pin, how many of 14 placements give a Via1 that fits wholly on the pin's Metal1 with its centre on a Metal2 track. This is a report, not a rule. The Metal2 tracks are vertical at a pitch of 0.420 um from offset 0 (the flow's make_tracks.tcl, as recorded in the rule table). A cell starts on a 0.480 um site, so its x modulo 0.420 um takes seven values 0.060 um apart, at site offsets k = 0 to 6. The Via1 definitions tried are the single-cut DEFAULT Via1 of the kit's sg13g2_tech.lef (Via1_XX, Via1_XY, Via1_YX, Via1_YY, their _s forms and Via1_s), whose Metal1 is 0.290 by 0.210 um, 0.210 by 0.290 um or 0.290 by 0.290 um. The via centre may take any y. The pin's Metal1 is the part of Metal1 8/0 under the pin shapes 8/2 that carry its label.
+
+The two orientations are R0 and MY. A row flipped in y (MX, FS in DEF) leaves every x of the cell as in R0, so it brings no other x phase. A cell mirrored in x (MY, FN in DEF) puts a point at x of the cell at the origin plus the width minus x. Because the cell width is a multiple of 0.060 um and the seven offsets run over every multiple of 0.060 um modulo 0.420 um, R0 and MY always serve the same number of offsets, though not the same ones, so every figure is even. To serve all 14 a pin needs, for example, a Metal1 bar of 0.650 by 0.210 um or 0.570 by 0.290 um whose end via centres fall on multiples of 0.060 um.
+
+.. table:: etal cells, ``python -m etal.decks template build/gds/NAME.gds --access``
+
+   ===========  ===  ==========  ================
+   cell         pin  placements  offsets R0 / MY
+   ===========  ===  ==========  ================
+   etal_fa_1    A    2 of 14     4 / 6
+   etal_fa_1    B    2 of 14     0 / 3
+   etal_fa_1    CI   2 of 14     5 / 5
+   etal_fa_1    CO   2 of 14     2 / 1
+   etal_fa_1    S    2 of 14     3 / 0
+   etal_mux2_1  A0   2 of 14     5 / 6
+   etal_mux2_1  A1   2 of 14     2 / 2
+   etal_mux2_1  S    0 of 14     none
+   etal_mux2_1  X    2 of 14     3 / 1
+   ===========  ===  ==========  ================
+
+.. table:: Kit cells, ``python -m etal.decks template $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds --library --access``
+
+   ==============  ===  ==========  ======================
+   cell            pin  placements  offsets R0 / MY
+   ==============  ===  ==========  ======================
+   sg13g2_inv_1    A    4 of 14     0 6 / 4 5
+   sg13g2_inv_1    Y    2 of 14     5 / 6
+   sg13g2_nand2_1  A    4 of 14     4 5 / 5 6
+   sg13g2_nand2_1  B    2 of 14     6 / 4
+   sg13g2_nand2_1  Y    2 of 14     5 / 5
+   sg13g2_xor2_1   A    12 of 14    0 1 3 4 5 6 / 0 1 2 3 5 6
+   sg13g2_xor2_1   B    14 of 14    all
+   sg13g2_xor2_1   X    2 of 14     3 / 3
+   sg13g2_mux2_1   A0   6 of 14     2 3 4 / 0 1 2
+   sg13g2_mux2_1   S    8 of 14     0 1 5 6 / 3 4 5 6
+   sg13g2_nand4_1  A    0 of 14     none
+   sg13g2_nand4_1  B    0 of 14     none
+   ==============  ===  ==========  ======================
+
+Of the 283 kit signal pins, 4 serve none of the 14 placements: nand4_1 A and B (0.240 um squares), antennanp A (0.250 um wide) and sdfbbp_1 D, which is on Metal2. The router can also place a via off the tracks, which this figure does not count, so the gate below judges access. With ``--via Via1_XY --via Via1_XX`` (the 0.290 by 0.210 um Metal1 alone) every etal pin and inv_1 Y, nand2_1 B and Y and xor2_1 X serve none. reports/kit_template.md holds the figures of every kit pin by count.
+
+Pin access gate
+---------------
+
+``make access`` runs ``python -m etal.access``, which is the gate on pin access. etal/access/row.tcl builds one row in OpenROAD from the kit's sg13g2_tech.lef, sg13g2_stdcell.lef and build/lef/etal.lef. Each etal cell is placed at the seven site offsets (site s with s modulo 7 equal to k, so that x modulo 0.420 um is 0.060 k um) in R0 and in MY, with two empty sites between placements, and every signal pin is put on a net of its own. The tracks are those of the flow's make_tracks.tcl. ``pin_access`` of the detailed router then runs with its defaults.
+
+The result is read from the database. After ``pin_access`` the script prints one line per pin placement with the number of preferred access points of the instance terminal (``dbITerm getPrefAccessPoints``), the orientation and x of the instance, and an end line with the counts. The Python side reads the log (build/access/access.log) and decides.
+
+.. table:: Gate verdicts
+
+   ==============================================================================  ======
+   log                                                                             exit
+   ==============================================================================  ======
+   every expected pin placement once, each with an access point                    0
+   a pin placement with no access point, or DRT-0073 lines naming them              1
+   any other ``[ERROR``, a Tcl error, an exit code other than 0 without DRT-0073    2
+   an access line that does not parse, a missing or repeated pin placement         2
+   an instance x that is not at its site offset, a missing or wrong end line       2
+   no ``#stdCellPinNoAp`` line, or one that counts pins the database serves        2
+   signal pins of the LEF that differ from the metadata, a missing file            2
+   ==============================================================================  ======
+
+OpenROAD stops ``pin_access`` with DRT-0073 for each pin that has no access point, so that case is read from those lines, each of which must name a placement of the row. On 2026-12-20 ``python -m etal.access`` gave an access point to all 126 pin placements of etal_fa_1 and etal_mux2_1 (14 placements of 5 and 4 signal pins) in 9 s. etal_mux2_1 S, which serves none of the 14 on-track placements above, is served in all 14 by the router. A copy of etal.lef in which that pin is a 0.100 by 0.160 um rectangle fails with 14 missing access points, a case in tests/test_template.py.
+
+Kit findings
+------------
+
+On 2026-12-20 ``python -m etal.decks template $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds --library`` judged the 84 kit cells in 0.8 to 0.9 s wall time in three runs (1.0 s with ``--access``), on one core of an 8-core AMD EPYC machine. It reported 55 findings in 28 cells. ``python -m etal.decks.report`` writes the list to reports/kit_template.md.
+
+.. table:: Kit findings by rule
+
+   =====================  ========  ==========================================================================
+   rule                   findings  cells (sg13g2\_)
+   =====================  ========  ==========================================================================
+   profile.metal1         1         nor3_2 (rail 0.005 um past the right side)
+   profile.nwell          7         dlhq_1, nor2b_1, nor2b_2, o21ai_1, slgcp_1 (reach 0.250 to 0.300 um)
+   profile.psd            18        a21o_2, and2_2, buf_1, buf_2, buf_8, decap_4, dfrbp_1, dlhr_1, ebufn_2,
+                                    ebufn_4, inv_16, nor2b_1, nor2b_2, slgcp_1, xnor2_1 (reach)
+   interior.nwell_bottom  12        dfrbp_1, dfrbp_2, dfrbpq_1, dfrbpq_2, dlhq_1, dllr_1, mux4_1, sdfrbp_1,
+                                    sdfrbp_2, sdfrbpq_1, sdfrbpq_2, slgcp_1
+   interior.psd_bottom    12        the same twelve cells
+   pin.metal1             1         sdfbbp_1 (D is on Metal2)
+   upper.layers           4         sdfbbp_1 (Metal2 10/0, 10/2, 10/25 and Via1 19/0)
+   =====================  ========  ==========================================================================
+
+The twelve interior.nwell_bottom cells are exactly the twelve that the rule table lists as lying below the majority's NWell bottom of 1.750 um. Every kit finding at a side is a reach past the side, which the rule table keeps as an interior value because the kit cells differ on it. The span of each layer touching the sides, the rails and the tap contact grid are the same in all 84 cells.

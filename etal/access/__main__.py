@@ -1,0 +1,5 @@
+import sys
+
+from etal.access.gate import main
+
+sys.exit(main())
