@@ -31,12 +31,13 @@ lib-typ:
 lib-slow:
 	$(PYTHON) -m etal.characterise --corner slow_1p08V_125C
 
-# the flow reads the typical Liberty at every stage, so it starts once that is built
+# the flow reads the typical Liberty at every stage, so it starts once that is built; its
+# makefile breaks under -j, so it is run serially even when the slow corner runs beside it
 block:
 	$(if $(FLOW_HOME),,$(error FLOW_HOME is not set))
 	rm -rf build/block
 	mkdir -p build/block
-	$(MAKE) -C build/block -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/blocks/adders/config.mk \
+	$(MAKE) -j1 -C build/block -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/blocks/adders/config.mk \
 		NUM_CORES=$(NPROC)
 	$(PYTHON) -m etal.block
 
