@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CELLS = $(sort $(notdir $(wildcard cells/*)))
 NPROC = $(shell nproc)
 
-.PHONY: all rules cells lef extract lib lib-typ lib-slow verilog block decks template access kit-report views \
+.PHONY: all rules cells lef extract lib lib-typ lib-slow verilog block decks template bulk diffusion access kit-report views \
 	install pytest levels signoff test stages clean
 
 all: rules cells lef extract lib verilog block decks
@@ -44,11 +44,19 @@ block:
 verilog:
 	$(PYTHON) -m etal.views.verilog
 
-decks: template access kit-report
+decks: template bulk diffusion access kit-report
 
 # the template deck on every etal cell, with the Metal2 access figures
 template:
 	$(foreach cell,$(CELLS),$(PYTHON) -m etal.decks template build/gds/$(cell).gds --access &&) true
+
+# every bulk on its rail and both taps, on every etal cell
+bulk:
+	$(foreach cell,$(CELLS),$(PYTHON) -m etal.decks bulk build/gds/$(cell).gds &&) true
+
+# the pins on a source or drain of every etal cell against their declared diffusion inputs
+diffusion:
+	$(foreach cell,$(CELLS),$(PYTHON) -m etal.decks diffusion build/gds/$(cell).gds &&) true
 
 # OpenROAD pin access of every etal cell at each site offset in R0 and MY
 access:
@@ -89,7 +97,7 @@ stages:
 	$(STAGE) characterise $(MAKE) --no-print-directory extract lib-typ
 	$(STAGE) block+slow $(MAKE) --no-print-directory -j2 block lib-slow
 	$(STAGE) verilog $(MAKE) --no-print-directory verilog
-	$(STAGE) decks $(MAKE) --no-print-directory template access
+	$(STAGE) decks $(MAKE) --no-print-directory template bulk diffusion access
 	$(STAGE) tests $(MAKE) --no-print-directory pytest
 	$(STAGE) signoff $(MAKE) --no-print-directory signoff
 

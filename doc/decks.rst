@@ -1,7 +1,7 @@
 Decks
 =====
 
-A deck is a module under etal/decks/ with one entry point, ``python -m etal.decks DECK FILE [options]``. It reads the rule table, the layout and, where it needs them, the metadata and the LEF, prints one line per finding and a summary, writes a KLayout report database for the marker browser and exits with 0 when clean, 1 on findings and 2 when it can't run. Release 0.1 holds the template deck described here.
+A deck is a module under etal/decks/ with one entry point, ``python -m etal.decks DECK FILE [options]``. It reads the rule table, the layout and, where it needs them, the metadata and the LEF, prints one line per finding and a summary, writes a KLayout report database for the marker browser and exits with 0 when clean, 1 on findings and 2 when it can't run. Release 0.1 holds the template, bulk and diffusion-input decks described here.
 
 Template deck
 -------------
@@ -173,7 +173,7 @@ The two orientations are R0 and MY. A row flipped in y (MX, FS in DEF) leaves ev
    sg13g2_nand4_1  B    0 of 14     none
    ==============  ===  ==========  ======================
 
-Of the 283 kit signal pins, 4 serve none of the 14 placements: nand4_1 A and B (0.240 um squares), antennanp A (0.250 um wide) and sdfbbp_1 D, which is on Metal2. The router can also place a via off the tracks, which this figure does not count, so the gate below judges access. With ``--via Via1_XY --via Via1_XX`` (the 0.290 by 0.210 um Metal1 alone) every etal pin and inv_1 Y, nand2_1 B and Y and xor2_1 X serve none. reports/kit_template.md holds the figures of every kit pin by count.
+Of the 283 kit signal pins, 4 serve none of the 14 placements: nand4_1 A and B (0.240 um squares), antennanp A (0.250 um wide) and sdfbbp_1 D, which is on Metal2. The router can also place a via off the tracks, which this figure does not count, so the gate below judges access. With ``--via Via1_XY --via Via1_XX`` (the 0.290 by 0.210 um Metal1 alone) every etal pin and inv_1 Y, nand2_1 B and Y and xor2_1 X serve none. reports/kit_findings.md holds the figures of every kit pin by count.
 
 Pin access gate
 ---------------
@@ -201,7 +201,7 @@ OpenROAD stops ``pin_access`` with DRT-0073 for each pin that has no access poin
 Kit findings
 ------------
 
-On 2026-12-20 ``python -m etal.decks template $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds --library`` judged the 84 kit cells in 0.8 to 0.9 s wall time in three runs (1.0 s with ``--access``), on one core of an 8-core AMD EPYC machine. It reported 55 findings in 28 cells. ``python -m etal.decks.report`` writes the list to reports/kit_template.md.
+On 2026-12-20 ``python -m etal.decks template $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds --library`` judged the 84 kit cells in 0.8 to 0.9 s wall time in three runs (1.0 s with ``--access``), on one core of an 8-core AMD EPYC machine. It reported 55 findings in 28 cells. ``python -m etal.decks.report`` writes the list to reports/kit_findings.md.
 
 .. table:: Kit findings by rule
 
@@ -220,3 +220,132 @@ On 2026-12-20 ``python -m etal.decks template $PDK_ROOT/ihp-sg13g2/libs.ref/sg13
    =====================  ========  ==========================================================================
 
 The twelve interior.nwell_bottom cells are exactly the twelve that the rule table lists as lying below the majority's NWell bottom of 1.750 um. Every kit finding at a side is a reach past the side, which the rule table keeps as an interior value because the kit cells differ on it. The span of each layer touching the sides, the rails and the tap contact grid are the same in all 84 cells.
+
+Device extraction
+-----------------
+
+The bulk and diffusion-input decks read their devices and nets from etal/extract.py, which runs klayout.db's LayoutToNetlist over one cell (a RecursiveShapeIterator from that cell) with the derivations of the kit's LVS deck (libs.tech/klayout/tech/lvs, general_derivations.lvs, mos_extraction.lvs and general_connections.lvs). Layers that a file does not hold are empty.
+
+.. table:: Derived layers
+
+   ==========  =====================================================================================
+   layer       derivation
+   ==========  =====================================================================================
+   nactiv      Activ 1/0 outside pSD 14/0
+   pactiv      Activ under pSD
+   NMOS gate   GatPoly 5/0 over nactiv, outside NWell 31/0
+   PMOS gate   GatPoly over pactiv, inside NWell
+   nsd, psd    nactiv outside NWell (pactiv inside NWell) that touches a gate, less the gate
+   ntap        nactiv inside NWell, less GatPoly and the diode marker 99/31
+   ptap        pactiv outside NWell, less GatPoly and the diode marker
+   ==========  =====================================================================================
+
+A gate under ThickGateOx 44/0 gives sg13_hv_nmos or sg13_hv_pmos, any other gives sg13_lv_nmos or sg13_lv_pmos, each a four-terminal MOS with W and L from its gate. The PMOS bulk is the NWell that holds the gate. The p substrate is one piece in this process, so every NMOS bulk and every ptap are put on one global substrate net. Conduction runs from ntap to NWell, from ntap, ptap, nsd, psd and GatPoly through Cont 6/0 to Metal1 8/0, through Via1 19/0 to Metal2 10/0, and across the shared edge of an nsd and a ptap (or a psd and an ntap) where the two butt. A label 8/25 names the Metal1 net under it, and a label 10/25 the Metal2 net. Pin shapes 8/2 carry no connection, as in the kit's deck. A net with no label is reported as an unlabelled net, and one with two names as both, joined by a comma.
+
+Each device is placed at the centre of its gate. tests/test_extract.py holds the extractor to three netlists. For each etal cell the device count and every (model, W, L) equal those of cells/NAME/NAME.spice and KLayout's NetlistComparer matches the two. For etal_mux2_1 the same holds against the netlist that ``signoff extract signoff/etal.toml etal_mux2_1`` writes with Magic (10 devices), and the comparer refuses that netlist once one PMOS bulk is moved to X. For the kit, 83 of the 84 cells of sg13g2_stdcell.gds match their subcircuit in the kit's sg13g2_stdcell.cdl after parallel devices are combined on both sides. The one that differs is sg13g2_antennanp, which holds two diodes and no MOS, and diodes are not extracted.
+
+Bulk deck
+---------
+
+``python -m etal.decks bulk FILE`` judges every row cell of a GDS (a cell with a prBoundary box on the boundary layer of the rule table). It takes the options of the template deck except --access and --via, writes its report database to build/decks/bulk/STEM.lyrdb by default, and reads the rail pins from the metadata or, in library mode, from the kit LEF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 50 36
+
+   * - rule
+     - requirement
+     - place of the finding
+   * - bulk.nmos
+     - The bulk of every NMOS is on the net labelled VSS and on no other label.
+     - centre of the gate
+   * - bulk.pmos
+     - The bulk of every PMOS, its NWell, is on the net labelled VDD and on no other label.
+     - centre of the gate
+   * - tap.ntap
+     - At least one ntap is on VDD.
+     - the lowest-left VDD label
+   * - tap.ptap
+     - At least one ptap is on VSS.
+     - the lowest-left VSS label
+
+A bulk finding names the model and the net it found, and a tap finding names the nets of the taps that there are::
+
+   etal_mux2_1 bulk.pmos at (4.200, 2.620) um: measured sg13_lv_pmos bulk on X, expected bulk on VDD
+   bulk: 1 cells judged, 10 devices, 1 findings in 1 cells (bulk.pmos 1)
+
+A well or substrate with no tap on a rail is on an unlabelled net, so its devices are reported with ``bulk on an unlabelled net`` together with the tap rule (``measured ntaps only on an unlabelled net`` or ``measured no ntap``).
+
+Diffusion-input deck
+--------------------
+
+``python -m etal.decks diffusion FILE`` lists every signal pin whose net touches the source or drain of a MOS and judges it against ``diffusion_inputs`` in cells/NAME/NAME.toml. It takes the same options as the bulk deck and writes to build/decks/diffusion/STEM.lyrdb. Each pin on a source or drain is printed on a line of its own, before the findings, with its direction, whether it is declared, and each device with its gate centre::
+
+   etal_mux2_1 A0 (declared) on the source or drain of sg13_lv_nmos at (1.650, 0.990), sg13_lv_pmos at (1.650, 2.665) um
+   etal_mux2_1 A1 (declared) on the source or drain of sg13_lv_nmos at (2.160, 0.990), sg13_lv_pmos at (2.160, 2.665) um
+   etal_mux2_1 X (output) on the source or drain of sg13_lv_nmos at (4.200, 1.070), sg13_lv_pmos at (4.200, 2.620) um
+   diffusion: 1 cells judged, 3 pins on a source or drain, 0 findings in 0 cells
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 50 28
+
+   * - rule
+     - requirement
+     - place of the finding
+   * - diffusion.undeclared
+     - Every input pin on a source or drain is in diffusion_inputs.
+     - the pin's lowest-left label
+   * - diffusion.stale
+     - Every pin in diffusion_inputs is on a source or drain.
+     - the pin's lowest-left label
+
+Outputs and inout pins are listed and never judged. diffusion_inputs must be a list, possibly empty, of input pins of the cell, each named once. On a single cell or a file of etal cells a cell without metadata can't be judged. In library mode a cell without metadata takes its pins from the LEF and declares nothing, so every input on a source or drain is reported as undeclared.
+
+Exit codes and limits
+---------------------
+
+Both decks exit with 0 when clean or in library mode, with 1 on a finding, and with 2 when they can't run. Beyond the cases of the template deck (a GDS that is missing, unreadable or not in 1 nm units, an unknown layer, no row cell or no row cell NAME, a missing or garbled rule table, a missing kit, any other exception), they exit with 2 on rail pins other than VDD and VSS, on a pin that the deck needs with no label on Metal1 or Metal2 (VDD and VSS for the bulk deck, every signal pin for the diffusion-input deck), and, for the diffusion-input deck, on a cell with no metadata outside library mode or on a diffusion_inputs that is missing, not a list, or names an output, an unknown pin or a pin twice.
+
+A connection is made by overlap or a shared edge and is broken by a gap of one grid step. The tests hold each deck to both sides of that limit: the NWell of the output PMOS of etal_mux2_1 cut from the rest (touching, clean; 5 nm apart, ``bulk on an unlabelled net``), one tap contact left in each tap row (touching its tap, clean; 5 nm off it, every bulk of that row on an unlabelled net and the tap finding), a ptap butting the select inverter's NMOS drain (joined to VSS) or 5 nm from it (not), and the Metal1 of A1 narrowed to the strip beside its drain contacts (touching them, clean; 5 nm off, A1 stale). Where a deck picks a place, the tests draw two labels of one net in both orders and the finding stays at the lowest-left one.
+
+Broken copies
+~~~~~~~~~~~~~
+
+tests/cases/bulk/make_copies.py writes build/bulk/bulk_signal/etal_mux2_1.gds and the matching schematic etal_mux2_1.spice beside it, and tests/cases/diffusion/make_copies.py writes metadata copies under build/diffusion/NAME/etal_mux2_1/, each a folder for --cells. With ``--out`` either script writes one copy to a given path, which the faults use.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 40 46
+
+   * - copy
+     - change
+     - result
+   * - bulk_signal
+     - The NWell under the output PMOS P5 is cut into an island (x 3.700 to 5.040 um, y 1.750 to 3.250 um, 0.050 um from the rest of the well), with an ntap of its own at (4.330, 1.800; 4.580, 1.960) um in a hole of the pSD, whose contact lies under the Metal1 of X. The schematic copy puts the bulk of XP5 on X.
+     - ``etal_mux2_1 bulk.pmos at (4.200, 2.620) um: measured sg13_lv_pmos bulk on X, expected bulk on VDD``
+   * - undeclared
+     - diffusion_inputs without A1
+     - ``etal_mux2_1 diffusion.undeclared at (2.415, 1.750) um: measured input A1 on the source or drain of 2 devices, expected A1 in diffusion_inputs``
+   * - stale
+     - diffusion_inputs with S, which drives gates only
+     - ``etal_mux2_1 diffusion.stale at (1.200, 0.520) um: measured declared S on no source or drain, expected S on a source or drain, or not in diffusion_inputs``
+
+LVS does not catch bulk_signal. ``signoff extract`` on a scratch configuration that names the copy's layout and schematic matches them, and its netlist holds ``X5 X xn VDD X sg13_lv_pmos``. With the clean schematic it fails with ``port X also has 1 sg13_lv_pmos body``. tests/test_bulk.py runs both. etal_fa_1 and etal_mux2_1 pass both decks.
+
+Kit findings of the bulk and diffusion-input decks
+--------------------------------------------------
+
+On 2026-12-20 both decks ran in library mode over the 84 cells of sg13g2_stdcell.gds, with the pins of sg13g2_stdcell.lef, and reported no finding. The bulk deck found 1199 devices with every NMOS bulk on VSS and every PMOS bulk on VDD, and an ntap on VDD and a ptap on VSS in every cell. The diffusion-input deck listed 84 pins on a source or drain, which are the 83 output pins of the library and the inout pin SH of sg13g2_sighold. No input pin of the kit reaches a source or drain (its mux2_1 and mux4_1 steer the data inputs through gates), so nothing is undeclared although no kit cell declares anything.
+
+.. table:: Run time over the 84 kit cells, ``python -m etal.decks DECK $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds --library``
+
+   =========  ==========================================  ==============
+   DECK       summary                                     wall time
+   =========  ==========================================  ==============
+   template   55 findings in 28 cells                     1.0 to 1.3 s
+   bulk       1199 devices, 0 findings                    1.7 to 2.1 s
+   diffusion  84 pins on a source or drain, 0 findings    1.6 to 2.0 s
+   =========  ==========================================  ==============
+
+Each figure spans six runs of one process on an 8-core AMD EPYC machine that other jobs kept at a load average of 15 to 19, and CPU time was within 0.2 s of wall time. The extraction runs LayoutToNetlist without worker threads (threads = 0). With one worker thread the bulk and diffusion-input runs took 20 to 22 s at that load for 7 to 10 s of CPU, because every step of a small cell was handed to the thread and waited for it.

@@ -16,7 +16,7 @@ The plan was reviewed in two rounds. The first round gave findings R1 to R11, th
      - The kit's cells disagree on interior edges (NWell bottom at 1.75 um in 72 of 84 cells, lower in twelve), so a rule table that demands unanimity is never written.
      - high
      - The abutment profile (rails, tap Activ, NWell and pSD extents at the sides, tap contact grid) must be unanimous; interior values take the strict majority, which sg13g2_xor2_1 must hold, with the differing cells listed. Building the table showed that how far NWell and pSD reach past the sides also differs (NWell 240 nm in 80 and 81 cells, pSD 70 nm in 75 to 78 cells per side), so each reach is an interior entry per side.
-     - tests/test_rules.py: the table built from the kit equals tech/sg13g2_rules.toml, each of the 84 cells passes the profile, a 2 against 2 split fails, a 3 against 2 split picks the three in both orders, a tap contact moved by 5 nm fails naming the cell.
+     - tests/test_rules.py: the table built from the kit equals tech/sg13g2_rules.toml, each of the 84 cells passes the profile, a 2 against 2 split fails, a 3 against 2 split picks the three in both orders, a tap contact moved by 5 nm fails naming the cell. tests/test_template.py: the template deck in library mode over sg13g2_stdcell lists the twelve cells with lower NWell edges among its findings, and every etal cell passes.
    * - R2
      - On a routed block's GDS the decks meet via cells without prBoundary, a top cell holding every metal, fill cells and flip-flops with a low NWell, and fail.
      - high
@@ -41,7 +41,7 @@ The plan was reviewed in two rounds. The first round gave findings R1 to R11, th
      - A rule that every pin takes a Via1 in every Metal2 track phase fails the kit's own cells and would widen GDI cells by several sites.
      - medium
      - Phase coverage is reported for etal and kit cells alike; the gate is OpenROAD's pin access on a test row (``make access``).
-     - Comes with the template deck (brief:0.1:deck:template).
+     - ``make access`` in every CI run (etal/access, OpenROAD's pin_access on a row holding each etal cell at the seven offsets in R0 and MY); the template deck's phase figures for etal and kit cells in doc/decks.rst and reports/kit_findings.md.
    * - R7
      - case_fa12 as a separate configuration would be a row cell needing a Liberty its reduced swing cannot give.
      - medium
@@ -51,7 +51,7 @@ The plan was reviewed in two rounds. The first round gave findings R1 to R11, th
      - A crashing deck exits 1 like a finding; a broken copy off the site grid trips other rules; float comparisons fail clean cells.
      - medium
      - Integer database units throughout; decks catch every exception and exit 2; broken copies move boundary, rails, taps and implants together; a 0.005 um copy beside the 0.01 um one; clean cells of several widths.
-     - The rule table and layout generator work in integer nm and exit 2 on any error (tests/test_rules.py, tests/test_layout.py). The deck tests come with the template deck.
+     - The rule table and layout generator work in integer nm and exit 2 on any error (tests/test_rules.py, tests/test_layout.py). tests/test_template.py: the 0.010 um and 0.005 um copies each trip only site.origin at the boundary's corner, the 5 nm NWell copy only profile.nwell, clean cells of 9, 18 and 19 sites pass, a missing file, a GDS with no boundary and a garbled rule table exit 2; each broken copy is also a [[fault]] of signoff/etal.toml.
    * - R9
      - With every unbuilt item pending, release 0.1 cannot be tagged before 0.2 and 0.3 are built.
      - medium

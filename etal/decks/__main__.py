@@ -1,7 +1,7 @@
 import importlib
 import sys
 
-DECKS = {"template": "etal.decks.template"}
+DECKS = {"template": "etal.decks.template", "bulk": "etal.decks.bulk", "diffusion": "etal.decks.diffusion"}
 
 
 def main(argv=None):

@@ -4,10 +4,10 @@ import tomllib
 from pathlib import Path
 
 from etal import kit
-from etal.decks import access, template
+from etal.decks import access, bulk, diffusion, template
 from etal.decks.common import CELLS, RULE_TABLE, DeckError, load_rules, um
 
-OUT = kit.PROJECT / "reports/kit_template.md"
+OUT = kit.PROJECT / "reports/kit_findings.md"
 COMMAND = "python -m etal.decks.report"
 
 
@@ -36,6 +36,19 @@ def access_rows(figures, count):
 def footprint_text(footprints):
     sizes = sorted({(box.width(), box.height()) for box in footprints.values()}, reverse=True)
     return " or ".join(f"{um(width)} x {um(height)} um" for width, height in sizes)
+
+
+def extraction_lines(bulk_run, diffusion_run):
+    judged, devices, findings = bulk_run
+    lines = ["", "# Bulk and diffusion-input decks over sg13g2_stdcell", "",
+             f"`python -m etal.decks bulk sg13g2_stdcell.gds --library` judged {len(judged)} kit cells with "
+             f"{devices} devices and reported {len(findings)} findings."]
+    lines += [f"- {finding.line()}" for finding in findings]
+    judged, reaching, findings = diffusion_run
+    lines += ["", f"`python -m etal.decks diffusion sg13g2_stdcell.gds --library` judged {len(judged)} kit cells, "
+                  f"found {len(reaching)} pins on a source or drain and reported {len(findings)} findings."]
+    lines += [f"- {finding.line()}" for finding in findings]
+    return lines
 
 
 def render(table, kit_findings, kit_judged, kit_rows, etal_rows, low, count, footprints):
@@ -82,8 +95,8 @@ def render(table, kit_findings, kit_judged, kit_rows, etal_rows, low, count, foo
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog=COMMAND, description="write the template deck's kit findings report")
-    parser.add_argument("--out", type=Path, default=OUT, help="report (default: reports/kit_template.md)")
+    parser = argparse.ArgumentParser(prog=COMMAND, description="write the decks' kit findings report")
+    parser.add_argument("--out", type=Path, default=OUT, help="report (default: reports/kit_findings.md)")
     parser.add_argument("--rules", type=Path, default=RULE_TABLE, help="rule table")
     parser.add_argument("--gds-dir", type=Path, default=kit.BUILD / "gds", help="etal cell GDS folder")
     args = parser.parse_args(argv)
@@ -99,6 +112,8 @@ def main(argv=None):
         text = render(table, kit_findings, kit_judged, access_rows(kit_figures, count),
                       access_rows(etal_figures, count), low_nwell_cells(args.rules), count,
                       footprint_text(access.via_footprints(kit.tech_lef())))
+        text += "\n".join(extraction_lines(bulk.run(kit.stdcell_gds(), table, library=True),
+                                           diffusion.run(kit.stdcell_gds(), table, library=True))) + "\n"
         args.out.parent.mkdir(parents=True, exist_ok=True)
         args.out.write_text(text)
     except (DeckError, kit.KitError) as error:

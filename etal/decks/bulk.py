@@ -1,0 +1,134 @@
+import argparse
+import sys
+from pathlib import Path
+
+from etal import extract, kit
+from etal.decks.common import (CELLS, RAIL_KINDS, DeckError, Finding, check_layers, kit_layer_names, load_rules,
+                               read_layout, read_lef_pins, write_lyrdb)
+from etal.decks.template import cell_pins, row_cells
+
+DESCRIPTIONS = {
+    "bulk.nmos": "every NMOS bulk is on VSS",
+    "bulk.pmos": "every PMOS bulk, its NWell, is on VDD",
+    "tap.ntap": "an ntap on VDD",
+    "tap.ptap": "a ptap on VSS",
+}
+RAILS = {"NMOS": "VSS", "PMOS": "VDD"}
+TAPS = {"ntap": "VDD", "ptap": "VSS"}
+DEFAULT_LYRDB = kit.BUILD / "decks/bulk"
+
+
+def select_cells(path, table, cell_name):
+    layout = read_layout(path)
+    check_layers(layout, kit_layer_names(), path)
+    cells = row_cells(layout, table["boundary"])
+    if not cells:
+        raise DeckError(f"{path} has no row cell (no prBoundary {table['boundary'][0]}/{table['boundary'][1]})")
+    if cell_name is not None:
+        cells = [cell for cell in cells if cell.name == cell_name]
+        if not cells:
+            raise DeckError(f"{path} has no row cell {cell_name}")
+    return layout, cells
+
+
+def check_rails(name, pins):
+    rails = sorted(pin for pin, kind in pins.items() if kind in RAIL_KINDS)
+    for rail in rails:
+        if rail not in ("VDD", "VSS"):
+            raise DeckError(f"{name}: rail pin {rail} is neither VDD nor VSS")
+    if rails != ["VDD", "VSS"]:
+        raise DeckError(f"{name}: rail pins {', '.join(rails) or 'none'}, expected VDD and VSS")
+
+
+def pin_spot(extraction, pin):
+    spots = extraction.spots.get(pin)
+    if not spots:
+        raise DeckError(f"{extraction.cell}: no label {pin} on Metal1 or Metal2, so its net is unknown")
+    return spots[0]
+
+
+def judge(extraction):
+    for rail in TAPS.values():
+        pin_spot(extraction, rail)
+    found = []
+    for device in extraction.devices:
+        rail = RAILS[device.kind()]
+        if not extraction.net_is(device.bulk, rail):
+            found.append(Finding(extraction.cell, f"bulk.{device.kind().lower()}", device.x, device.y,
+                                 f"{device.model} bulk on {extraction.net_name(device.bulk)}", f"bulk on {rail}"))
+    for kind, rail in TAPS.items():
+        taps = [tap for tap in extraction.taps if tap.kind == kind]
+        if any(extraction.net_is(tap.net, rail) for tap in taps):
+            continue
+        _, x, y = pin_spot(extraction, rail)
+        if taps:
+            measured = f"{kind}s only on " + ", ".join(sorted({extraction.net_name(tap.net) for tap in taps}))
+        else:
+            measured = f"no {kind}"
+        article = "an" if kind == "ntap" else "a"
+        found.append(Finding(extraction.cell, f"tap.{kind}", x, y, measured, f"{article} {kind} on {rail}"))
+    order = list(DESCRIPTIONS)
+    return sorted(found, key=lambda finding: (order.index(finding.rule), finding.x, finding.y, finding.measured))
+
+
+def run(path, table, cell_name=None, library=False, lef=None, cells_dir=CELLS):
+    layout, cells = select_cells(path, table, cell_name)
+    if lef is None and library:
+        lef = kit.stdcell_lef()
+    lef_macros = read_lef_pins(lef) if lef is not None else None
+
+    findings, devices = [], 0
+    for cell in cells:
+        check_rails(cell.name, cell_pins(cell.name, cells_dir, lef_macros))
+        extraction = extract.extract(layout, cell)
+        devices += len(extraction.devices)
+        findings += judge(extraction)
+    return [cell.name for cell in cells], devices, findings
+
+
+def summary(judged, devices, findings, library):
+    counts = ", ".join(f"{rule} {count}" for rule in DESCRIPTIONS
+                       if (count := sum(1 for finding in findings if finding.rule == rule)))
+    cells = len({finding.cell for finding in findings})
+    line = f"bulk: {len(judged)} cells judged, {devices} devices, {len(findings)} findings in {cells} cells"
+    if counts:
+        line += f" ({counts})"
+    if library:
+        line += ", library mode: reported, not gated"
+    return line
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m etal.decks bulk",
+                                     description="every transistor bulk on its rail and both taps in every row cell")
+    parser.add_argument("file", type=Path, help="GDS holding the row cells")
+    parser.add_argument("--cell", help="judge only this row cell")
+    parser.add_argument("--library", action="store_true",
+                        help="report the findings of a library without failing on them; pins from the kit LEF")
+    parser.add_argument("--lef", type=Path, help="LEF for the pins of cells without metadata")
+    parser.add_argument("--rules", type=Path, help="rule table (default: build/tech/sg13g2_rules.toml)")
+    parser.add_argument("--lyrdb", type=Path, help="report database (default: build/decks/bulk/FILE.lyrdb)")
+    parser.add_argument("--cells", type=Path, default=CELLS, help="folder of the cells' metadata (default: cells)")
+    try:
+        args = parser.parse_args(argv)
+    except SystemExit as error:
+        return 0 if error.code == 0 else 2
+
+    try:
+        table = load_rules(args.rules)
+        judged, devices, findings = run(args.file, table, args.cell, args.library, args.lef, args.cells)
+        lyrdb = args.lyrdb or DEFAULT_LYRDB / f"{args.file.stem}.lyrdb"
+        write_lyrdb(lyrdb, "bulk", args.file, DESCRIPTIONS, judged, findings)
+    except (DeckError, kit.KitError, extract.ExtractError) as error:
+        print(f"etal.decks bulk: {error}", file=sys.stderr)
+        return 2
+    except Exception as error:
+        print(f"etal.decks bulk: {type(error).__name__}: {' '.join(str(error).split())}", file=sys.stderr)
+        return 2
+
+    for finding in findings:
+        print(finding.line())
+    print(summary(judged, devices, findings, args.library))
+    if args.library:
+        return 0
+    return 1 if findings else 0

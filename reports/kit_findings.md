@@ -50,3 +50,9 @@ Kit pins at 0:
 - sg13g2_nand4_1 A: 0 of 14 (R0 none, MY none)
 - sg13g2_nand4_1 B: 0 of 14 (R0 none, MY none)
 - sg13g2_sdfbbp_1 D: 0 of 14 (no pin shape on Metal1)
+
+# Bulk and diffusion-input decks over sg13g2_stdcell
+
+`python -m etal.decks bulk sg13g2_stdcell.gds --library` judged 84 kit cells with 1199 devices and reported 0 findings.
+
+`python -m etal.decks diffusion sg13g2_stdcell.gds --library` judged 84 kit cells, found 84 pins on a source or drain and reported 0 findings.
