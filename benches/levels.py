@@ -278,7 +278,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="output levels of cell schematics over every input vector")
     parser.add_argument("--cell", action="append", help="cell name (default every cell under cells/)")
     parser.add_argument("--corner", action="append", choices=sorted(CORNERS))
-    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)) or 1)
     options = parser.parse_args(argv)
 
     cells = options.cell or all_cells()

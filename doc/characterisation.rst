@@ -102,7 +102,7 @@ The input ramp starts at 50 ps, after the DC operating point of the starting vec
    limits                 the number of points, ngspice's own iteration limits
    =====================  ============================================
 
-The runs are shared among os.cpu_count() workers, each with its own folder build/char/CORNERS/workerN, which holds the deck and log of every run it made. CORNERS names the corners of the invocation, so that the two corners can be characterised side by side. The core-seconds of each run (user plus system time of its ngspice process), the wall-clock time and the totals per corner are written to build/char/CORNERS/summary.txt and printed.
+The runs are shared among as many workers as the process may use cores (os.sched_getaffinity), each with its own folder build/char/CORNERS/workerN, which holds the deck and log of every run it made. CORNERS names the corners of the invocation, so that the two corners can be characterised side by side. The core-seconds of each run (user plus system time of its ngspice process), the wall-clock time and the totals per corner are written to build/char/CORNERS/summary.txt and printed.
 
 A run fails the whole characterisation, naming cell, arc and corner, when ngspice reports an error or exits non-zero, when any measurement is missing, when a pin of the toml is not a port of the netlist or a port has no pin, or when an output has not come within 2 % of vdd of its rail by the end of the run. A function in a toml that cannot be parsed fails naming the cell and output. No library is written after a failure.
 

@@ -687,10 +687,15 @@ class Workers:
             self.free.put(folder)
 
 
+def cores():
+    """Cores this process may run on, which taskset and CI runners can limit below the machine's."""
+    return len(os.sched_getaffinity(0)) or 1
+
+
 def characterise(cells, corners, root=None, workers=None):
     """{corner name: [CellTables]}, and the outcomes for the summary. Raises with every failure."""
     root = root or kit.BUILD / "char"
-    count = workers or os.cpu_count() or 1
+    count = workers or cores()
     pool = Workers(root, count)
     jobs = []
     for corner in corners:
@@ -781,7 +786,7 @@ def main(argv=None):
         path.write_text(library_text(corner, [(found, areas[found.cell.name]) for found in tables[corner.name]]))
         print(f"wrote {path.relative_to(kit.PROJECT)}")
 
-    text = summary(results, time.monotonic() - start, os.cpu_count() or 1)
+    text = summary(results, time.monotonic() - start, cores())
     (root / "summary.txt").write_text(text)
     print(text, end="")
     return 0

@@ -26,8 +26,8 @@ def report():
     total = sum(float(row[1]) for row in rows)
     print("stage times")
     for name, seconds, code in rows:
-        print(f"  {name:<10} {float(seconds):8.1f} s   exit {code}")
-    print(f"  {'total':<10} {total:8.1f} s")
+        print(f"  {name:<13} {float(seconds):8.1f} s   exit {code}")
+    print(f"  {'total':<13} {total:8.1f} s")
     return 0
 
 
