@@ -1,10 +1,7 @@
-import argparse
-import sys
-from pathlib import Path
-
 from etal import extract, kit
-from etal.decks.common import (CELLS, RAIL_KINDS, DeckError, Finding, check_layers, kit_layer_names, load_rules,
-                               read_layout, read_lef_pins, write_lyrdb)
+from etal.decks.common import (CELLS, RAIL_KINDS, DeckError, Finding, check_layers, deck_parser, exit_code, guarded,
+                               kit_layer_names, load_rules, parse, read_layout, read_lef_pins, summary_line,
+                               write_lyrdb)
 from etal.decks.template import cell_pins, row_cells
 
 DESCRIPTIONS = {
@@ -87,48 +84,28 @@ def run(path, table, cell_name=None, library=False, lef=None, cells_dir=CELLS):
 
 
 def summary(judged, devices, findings, library):
-    counts = ", ".join(f"{rule} {count}" for rule in DESCRIPTIONS
-                       if (count := sum(1 for finding in findings if finding.rule == rule)))
-    cells = len({finding.cell for finding in findings})
-    line = f"bulk: {len(judged)} cells judged, {devices} devices, {len(findings)} findings in {cells} cells"
-    if counts:
-        line += f" ({counts})"
-    if library:
-        line += ", library mode: reported, not gated"
-    return line
+    return summary_line(f"bulk: {len(judged)} cells judged, {devices} devices", findings, DESCRIPTIONS, library)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m etal.decks bulk",
-                                     description="every transistor bulk on its rail and both taps in every row cell")
-    parser.add_argument("file", type=Path, help="GDS holding the row cells")
-    parser.add_argument("--cell", help="judge only this row cell")
-    parser.add_argument("--library", action="store_true",
-                        help="report the findings of a library without failing on them; pins from the kit LEF")
-    parser.add_argument("--lef", type=Path, help="LEF for the pins of cells without metadata")
-    parser.add_argument("--rules", type=Path, help="rule table (default: build/tech/sg13g2_rules.toml)")
-    parser.add_argument("--lyrdb", type=Path, help="report database (default: build/decks/bulk/FILE.lyrdb)")
-    parser.add_argument("--cells", type=Path, default=CELLS, help="folder of the cells' metadata (default: cells)")
-    try:
-        args = parser.parse_args(argv)
-    except SystemExit as error:
-        return 0 if error.code == 0 else 2
+    parser = deck_parser("bulk", "every transistor bulk on its rail and both taps in every row cell",
+                         "report the findings of a library without failing on them; pins from the kit LEF")
+    args, code = parse(parser, argv)
+    if args is None:
+        return code
 
-    try:
+    def work():
         table = load_rules(args.rules)
         judged, devices, findings = run(args.file, table, args.cell, args.library, args.lef, args.cells)
-        lyrdb = args.lyrdb or DEFAULT_LYRDB / f"{args.file.stem}.lyrdb"
-        write_lyrdb(lyrdb, "bulk", args.file, DESCRIPTIONS, judged, findings)
-    except (DeckError, kit.KitError, extract.ExtractError) as error:
-        print(f"etal.decks bulk: {error}", file=sys.stderr)
-        return 2
-    except Exception as error:
-        print(f"etal.decks bulk: {type(error).__name__}: {' '.join(str(error).split())}", file=sys.stderr)
-        return 2
+        write_lyrdb(args.lyrdb or DEFAULT_LYRDB / f"{args.file.stem}.lyrdb", "bulk", args.file, DESCRIPTIONS,
+                    judged, findings)
+        return judged, devices, findings
 
+    result, code = guarded("bulk", work, (extract.ExtractError,))
+    if result is None:
+        return code
+    judged, devices, findings = result
     for finding in findings:
         print(finding.line())
     print(summary(judged, devices, findings, args.library))
-    if args.library:
-        return 0
-    return 1 if findings else 0
+    return exit_code(findings, args.library)

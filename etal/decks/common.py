@@ -1,4 +1,6 @@
+import argparse
 import re
+import sys
 import tomllib
 import xml.etree.ElementTree as ElementTree
 from dataclasses import dataclass
@@ -237,3 +239,49 @@ def write_lyrdb(path, deck, source, descriptions, judged, findings):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     database.save(str(path))
+
+
+def deck_parser(deck, description, library_help):
+    parser = argparse.ArgumentParser(prog=f"python -m etal.decks {deck}", description=description)
+    parser.add_argument("file", type=Path, help="GDS holding the row cells")
+    parser.add_argument("--cell", help="judge only this row cell")
+    parser.add_argument("--library", action="store_true", help=library_help)
+    parser.add_argument("--lef", type=Path, help="LEF for the pins of cells without metadata")
+    parser.add_argument("--rules", type=Path, help="rule table (default: build/tech/sg13g2_rules.toml)")
+    parser.add_argument("--lyrdb", type=Path, help=f"report database (default: build/decks/{deck}/FILE.lyrdb)")
+    parser.add_argument("--cells", type=Path, default=CELLS, help="folder of the cells' metadata (default: cells)")
+    return parser
+
+
+def parse(parser, argv):
+    """The arguments and None, or None and the exit code when argparse stops, 2 for a usage error."""
+    try:
+        return parser.parse_args(argv), None
+    except SystemExit as error:
+        return None, 0 if error.code == 0 else 2
+
+
+def guarded(deck, work, known=()):
+    """The result of work() and None, or None and 2 with one line on stderr for any failure."""
+    try:
+        return work(), None
+    except (DeckError, kit.KitError, *known) as error:
+        print(f"etal.decks {deck}: {error}", file=sys.stderr)
+    except Exception as error:
+        print(f"etal.decks {deck}: {type(error).__name__}: {' '.join(str(error).split())}", file=sys.stderr)
+    return None, 2
+
+
+def summary_line(head, findings, descriptions, library):
+    counts = ", ".join(f"{rule} {count}" for rule in descriptions
+                       if (count := sum(1 for finding in findings if finding.rule == rule)))
+    line = f"{head}, {len(findings)} findings in {len({finding.cell for finding in findings})} cells"
+    if counts:
+        line += f" ({counts})"
+    if library:
+        line += ", library mode: reported, not gated"
+    return line
+
+
+def exit_code(findings, library):
+    return 0 if library or not findings else 1

@@ -1,12 +1,10 @@
-import argparse
-import sys
 import tomllib
 from pathlib import Path
 
 from etal import extract, kit
 from etal.decks.bulk import select_cells
-from etal.decks.common import (CELLS, SIGNAL_DIRECTIONS, DeckError, Finding, load_rules, read_lef_pins,
-                               read_metadata, um, write_lyrdb)
+from etal.decks.common import (CELLS, SIGNAL_DIRECTIONS, DeckError, Finding, deck_parser, exit_code, guarded,
+                               load_rules, parse, read_lef_pins, read_metadata, summary_line, um, write_lyrdb)
 
 DESCRIPTIONS = {
     "diffusion.undeclared": "an input pin on a source or drain is declared in diffusion_inputs",
@@ -89,52 +87,32 @@ def run(path, table, cell_name=None, library=False, lef=None, cells_dir=CELLS):
 
 
 def summary(judged, reaching, findings, library):
-    counts = ", ".join(f"{rule} {count}" for rule in DESCRIPTIONS
-                       if (count := sum(1 for finding in findings if finding.rule == rule)))
-    cells = len({finding.cell for finding in findings})
-    line = (f"diffusion: {len(judged)} cells judged, {len(reaching)} pins on a source or drain, "
-            f"{len(findings)} findings in {cells} cells")
-    if counts:
-        line += f" ({counts})"
-    if library:
-        line += ", library mode: reported, not gated"
-    return line
+    head = f"diffusion: {len(judged)} cells judged, {len(reaching)} pins on a source or drain"
+    return summary_line(head, findings, DESCRIPTIONS, library)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m etal.decks diffusion",
-                                     description="list the pins on a source or drain and judge them against "
-                                                 "the declared diffusion inputs")
-    parser.add_argument("file", type=Path, help="GDS holding the row cells")
-    parser.add_argument("--cell", help="judge only this row cell")
-    parser.add_argument("--library", action="store_true",
-                        help="report without failing; cells without metadata declare nothing, pins from the kit LEF")
-    parser.add_argument("--lef", type=Path, help="LEF for the pins of cells without metadata in library mode")
-    parser.add_argument("--rules", type=Path, help="rule table (default: build/tech/sg13g2_rules.toml)")
-    parser.add_argument("--lyrdb", type=Path, help="report database (default: build/decks/diffusion/FILE.lyrdb)")
-    parser.add_argument("--cells", type=Path, default=CELLS, help="folder of the cells' metadata (default: cells)")
-    try:
-        args = parser.parse_args(argv)
-    except SystemExit as error:
-        return 0 if error.code == 0 else 2
+    parser = deck_parser("diffusion", "list the pins on a source or drain and judge them against the declared "
+                                      "diffusion inputs",
+                         "report without failing; cells without metadata declare nothing, pins from the kit LEF")
+    args, code = parse(parser, argv)
+    if args is None:
+        return code
 
-    try:
+    def work():
         table = load_rules(args.rules)
         judged, reaching, findings = run(args.file, table, args.cell, args.library, args.lef, args.cells)
-        lyrdb = args.lyrdb or DEFAULT_LYRDB / f"{args.file.stem}.lyrdb"
-        write_lyrdb(lyrdb, "diffusion", args.file, DESCRIPTIONS, judged, findings)
-    except (DeckError, kit.KitError, extract.ExtractError) as error:
-        print(f"etal.decks diffusion: {error}", file=sys.stderr)
-        return 2
-    except Exception as error:
-        print(f"etal.decks diffusion: {type(error).__name__}: {' '.join(str(error).split())}", file=sys.stderr)
-        return 2
+        write_lyrdb(args.lyrdb or DEFAULT_LYRDB / f"{args.file.stem}.lyrdb", "diffusion", args.file, DESCRIPTIONS,
+                    judged, findings)
+        return judged, reaching, findings
 
+    result, code = guarded("diffusion", work, (extract.ExtractError,))
+    if result is None:
+        return code
+    judged, reaching, findings = result
     for line in reaching:
         print(line)
     for finding in findings:
         print(finding.line())
     print(summary(judged, reaching, findings, args.library))
-    if args.library:
-        return 0
-    return 1 if findings else 0
+    return exit_code(findings, args.library)

@@ -1,5 +1,3 @@
-import argparse
-import sys
 from pathlib import Path
 
 import klayout.db as db
@@ -7,8 +5,8 @@ import klayout.db as db
 from etal import kit
 from etal.decks import access
 from etal.decks.common import (CELLS, RAIL_KINDS, SIGNAL_DIRECTIONS, DeckError, Finding, box_text, check_layers,
-                               kit_layer_names, load_rules, read_layout, read_lef_pins, read_metadata, span_text,
-                               um, write_lyrdb)
+                               deck_parser, exit_code, guarded, kit_layer_names, load_rules, parse, read_layout,
+                               read_lef_pins, read_metadata, span_text, summary_line, um, write_lyrdb)
 from etal.layers import ACTIV, CONT, METAL1, METAL1_LABEL, METAL1_PIN, NWELL, PSD
 
 DESCRIPTIONS = {
@@ -365,49 +363,31 @@ def run(path, table, cell_name=None, library=False, lef=None, cells_dir=CELLS, w
 
 
 def summary(judged, findings, library):
-    counts = ", ".join(f"{rule} {count}" for rule in DESCRIPTIONS
-                       if (count := sum(1 for finding in findings if finding.rule == rule)))
-    cells = len({finding.cell for finding in findings})
-    line = f"template: {len(judged)} cells judged, {len(findings)} findings in {cells} cells"
-    if counts:
-        line += f" ({counts})"
-    if library:
-        line += ", library mode: reported, not gated"
-    return line
+    return summary_line(f"template: {len(judged)} cells judged", findings, DESCRIPTIONS, library)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m etal.decks template",
-                                     description="judge row cells against the row template and the rule table")
-    parser.add_argument("file", type=Path, help="GDS holding the row cells")
-    parser.add_argument("--cell", help="judge only this row cell")
-    parser.add_argument("--library", action="store_true",
-                        help="report the findings of a library without failing on them; pins from the kit LEF")
-    parser.add_argument("--lef", type=Path, help="LEF for the pins of cells without metadata")
-    parser.add_argument("--rules", type=Path, help="rule table (default: build/tech/sg13g2_rules.toml)")
-    parser.add_argument("--lyrdb", type=Path, help="report database (default: build/decks/template/FILE.lyrdb)")
-    parser.add_argument("--cells", type=Path, default=CELLS, help="folder of the cells' metadata (default: cells)")
+    parser = deck_parser("template", "judge row cells against the row template and the rule table",
+                         "report the findings of a library without failing on them; pins from the kit LEF")
     parser.add_argument("--access", action="store_true", help="print the Metal2 track access of every signal pin")
     parser.add_argument("--via", action="append",
                         help="Via1 to try for access, repeatable (default: every single-cut DEFAULT Via1)")
-    try:
-        args = parser.parse_args(argv)
-    except SystemExit as error:
-        return 0 if error.code == 0 else 2
+    args, code = parse(parser, argv)
+    if args is None:
+        return code
 
-    try:
+    def work():
         table = load_rules(args.rules)
         judged, findings, figures = run(args.file, table, args.cell, args.library, args.lef, args.cells,
                                         args.access, args.via)
-        lyrdb = args.lyrdb or DEFAULT_LYRDB / f"{args.file.stem}.lyrdb"
-        write_lyrdb(lyrdb, "template", args.file, DESCRIPTIONS, judged, findings)
-    except (DeckError, kit.KitError) as error:
-        print(f"etal.decks template: {error}", file=sys.stderr)
-        return 2
-    except Exception as error:
-        print(f"etal.decks template: {type(error).__name__}: {' '.join(str(error).split())}", file=sys.stderr)
-        return 2
+        write_lyrdb(args.lyrdb or DEFAULT_LYRDB / f"{args.file.stem}.lyrdb", "template", args.file, DESCRIPTIONS,
+                    judged, findings)
+        return table, judged, findings, figures
 
+    result, code = guarded("template", work)
+    if result is None:
+        return code
+    table, judged, findings, figures = result
     for finding in findings:
         print(finding.line())
     count = access.phases(table["site_width"], table["metal2_pitch"])
@@ -415,6 +395,4 @@ def main(argv=None):
         for pin, passing in pins.items():
             print(f"{name} {pin} access {access.figure_text(passing, count)}")
     print(summary(judged, findings, args.library))
-    if args.library:
-        return 0
-    return 1 if findings else 0
+    return exit_code(findings, args.library)

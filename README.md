@@ -8,8 +8,8 @@ On a fresh machine two commands do all the work:
 
 | command | what it does |
 | --- | --- |
-| `make` | measures the kit into the rule table, draws every cell, writes the LEF, extracts and characterises every cell into Liberty at both corners and writes the Verilog models, all under build/ |
-| `make test` | installs pytest into `$PYTHON_EXE` when it is missing, rebuilds everything under build/, runs the tests and `signoff run signoff/etal.toml`, and prints the time of each stage |
+| `make` | measures the kit into the rule table, draws every cell, writes the LEF, extracts and characterises every cell into Liberty at both corners, writes the Verilog models, routes the adder block, runs the template, bulk and diffusion-input decks and the pin-access gate over the cells, and writes reports/kit_findings.md from the decks over sg13g2_stdcell; everything but the report goes under build/ |
+| `make test` | installs pytest into `$PYTHON_EXE` when it is missing, rebuilds everything under build/, runs the decks, the tests and `signoff run signoff/etal.toml`, and prints the time of each stage |
 
 `make views` copies the generated views from build/ to the committed paths (tech/, lef/, lib/, verilog/). CI runs `.ci/run`, which installs the Debian packages and pytest, calls `make test` and prints signoff/pending.
 
@@ -23,16 +23,18 @@ On a fresh machine two commands do all the work:
 | ngspice | characterisation, the level and ripple benches |
 | Icarus Verilog | a test compiles the Verilog models |
 | IHP SG13G2 kit | under `$PDK_ROOT/ihp-sg13g2` |
-| OpenROAD-flow-scripts | under `$FLOW_HOME`, for the platform's make_tracks.tcl |
+| OpenROAD-flow-scripts | under `$FLOW_HOME`: the platform's make_tracks.tcl, the routed block, and OpenROAD for the pin-access gate |
 
 ## Layout of the repository
 
 | path | contents |
 | --- | --- |
 | cells/NAME/ | schematic (NAME.spice), layout recipe (NAME.py) and metadata (NAME.toml) of each cell |
-| etal/ | the rule table, layout generator and view writers |
+| etal/ | the rule table, layout generator, characterisation, view writers, extraction and decks |
+| blocks/adders/ | the routed adder block: structural Verilog, SDC and the flow's config.mk |
+| reports/ | generated reports |
 | tech/, lef/, lib/, verilog/ | committed copies of generated views |
 | benches/ | ngspice benches |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest; tests/cases holds inputs the project writes, tests/faults the planted faults |
-| doc/ | circuits, measurements and the design review |
+| doc/ | circuits, characterisation, decks, the routed block, run times and the design review |
