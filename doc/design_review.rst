@@ -21,12 +21,12 @@ The plan was reviewed in two rounds. The first round gave findings R1 to R11, th
      - On a routed block's GDS the decks meet via cells without prBoundary, a top cell holding every metal, fill cells and flip-flops with a low NWell, and fail.
      - high
      - Block mode of the decks: placement from the DEF or ODB, each CORE master judged once, the top judged only by rules that span cells, via and fill cells named as not judged.
-     - Comes with the decks on routed blocks in release 0.3 (brief:0.3:deck:block_mode, brief:0.3:fault:merged_case).
+     - Comes with the decks on routed blocks in release 0.3 (brief:0.3:deck:block_mode, brief:0.3:fault:merged_case). The release 0.1 decks judge single cells and libraries only.
    * - R3
      - Generators that write the committed views in place make the rebuilt check compare a file with itself, and the block flow can read a Liberty while it is rewritten.
      - high
      - Every generator writes under build/ only; ``make views`` copies to tech/ and lef/ and CI never runs it; [[rebuilt]] compares the committed copies with build/.
-     - The [[fault]] moved_pin of signoff/etal.toml lengthens the S pin of etal_mux2_1 in its recipe and must fail rebuilt. The block's start after the typical Liberty comes with the routed block.
+     - The [[fault]] moved_pin of signoff/etal.toml lengthens the S pin of etal_mux2_1 in its recipe and must fail rebuilt. ``make test`` starts the block only after the typical Liberty is written, beside the slow corner (doc/block.rst).
    * - R4
      - Characterisation of every arc at two corners overruns a 2-core CI budget of 60 minutes.
      - high
