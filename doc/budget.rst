@@ -23,3 +23,19 @@ Every ``make test`` prints the time of each stage, and ``.ci/run`` prints the ti
    ============  =======  ==============================================================
 
 Characterisation and the block take two thirds of the run. The core-minutes of characterisation are given in doc/characterisation.rst.
+
+On two cores, ``taskset -c 0,1 make test`` on a fresh clone (no package installs) took 28 min 36 s on 2026-12-20 and ended in SIGNOFF PASS. Part of it ran while a CI run and other jobs shared the machine, so the figure is an upper bound.
+
+.. table:: Stage times on 2 cores
+
+   ============  =======
+   stage         time
+   ============  =======
+   characterise  927.7 s
+   block+slow    530.8 s
+   decks         10.4 s
+   tests         126.3 s
+   signoff       116.1 s
+   others        3.5 s
+   total         1714.8 s
+   ============  =======
