@@ -87,9 +87,26 @@ etal_mux2_1 has four timing groups and etal_fa_1 nine.
 Runs
 ----
 
-One ngspice process serves one cell, input, side state, input edge and corner. It loads the models once and steps through its points with ``alterparam`` and ``reset``, one transient analysis per point. A side state in which the output switches is run at all 49 points of the grid, and one in which no output switches at the seven input transitions with the lightest load. Every output carries the point's load capacitor.
+One ngspice process serves one cell, input, side state, input edge and corner. It loads the models and the netlist once and steps through its points with ``alter``, which sets the input ramps and the load capacitors in place, one transient analysis per point. A side state in which the output switches is run at all 49 points of the grid, and one in which no output switches at the seven input transitions with the lightest load. Every output carries the point's load capacitor. Before its first point, a run computes the DC operating point of its final input vector, whose supply and input currents are the standing currents of the energy and capacitance measurements.
 
-The input ramp starts at 50 ps, after the DC operating point of the starting vector. Each transient stops after the ramp plus 2 ns plus five times 12 kΩ times the load (divided by the drive of the cell), capped at 100 ns. The 12 kΩ is about 2.5 times the output resistance of a drive 1 inverter at the slow corner (4.5 kΩ, from its 20-80 % slew into 0.3 pF). The longest transient lasts 24.2 ns.
+The input ramp starts at 50 ps, after the DC operating point of the starting vector. Each transient stops at
+
+   stop = 50 ps + ramp + floor + 4 · R · load
+
+where R is the output resistance and the floor the settling time of the cell at that corner. Both come from a probe run that precedes the cell's other runs at that corner. The probe drives every switching arc with the fastest edge into the lightest load, and for each output and edge the first arc that gives it into the heaviest load, each for 2 ns plus five times 12 kΩ times the load after its ramp. The floor is twice the longest time, over the lightest-load points, from the end of the ramp until the output stays within 2 % of vdd of its rail, and at least 0.1 ns. R is the largest over the heaviest-load points of the 20-80 % slew divided by the load and by ln 4, the output resistance of a single pole. The stop is capped at 100 ns.
+
+.. table:: Probe results, from the run named under Run time
+
+   ===========  ===============  =======  ========
+   cell         corner           R        floor
+   ===========  ===============  =======  ========
+   etal_mux2_1  typ_1p20V_25C    2.90 kΩ  0.207 ns
+   etal_mux2_1  slow_1p08V_125C  4.49 kΩ  0.346 ns
+   etal_fa_1    typ_1p20V_25C    2.91 kΩ  0.559 ns
+   etal_fa_1    slow_1p08V_125C  4.50 kΩ  0.936 ns
+   ===========  ===============  =======  ========
+
+An output driven by a single pole settles from 50 % to within 2 % of its rail in ln 25 = 3.2 time constants, and the probe shows 3.1 for both cells at the slow corner. Four time constants and a floor of twice the probe's settling leave at least 115 ps between the settling of any output and its stop over every point of both cells at both corners. Each run's summary line gives this margin.
 
 .. table:: ngspice settings
 
@@ -97,21 +114,21 @@ The input ramp starts at 50 ps, after the DC operating point of the starting vec
    setting                value
    =====================  ============================================
    threads                ``set num_threads=1``
-   maximum time step      10 ps
+   maximum time step      10 ps, or the input ramp divided by 50 where that is longer (21 to 84 ps for the three slowest transitions)
    integration            ``method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15``, KLU
    limits                 the number of points, ngspice's own iteration limits
    =====================  ============================================
 
-The runs are shared among as many workers as the process may use cores (os.sched_getaffinity), each with its own folder build/char/CORNERS/workerN, which holds the deck and log of every run it made. CORNERS names the corners of the invocation, so that the two corners can be characterised side by side. The core-seconds of each run (user plus system time of its ngspice process), the wall-clock time and the totals per corner are written to build/char/CORNERS/summary.txt and printed.
+The runs are shared among as many workers as the process may use cores (os.sched_getaffinity), each with its own folder build/char/CORNERS/workerN, which holds the deck and log of every run it made. CORNERS names the corners of the invocation, so that the two corners can be characterised side by side. The core-seconds of each run (user plus system time of its ngspice process), the wall-clock time, the settling margin and the totals per corner are written to build/char/CORNERS/summary.txt and printed.
 
-A run fails the whole characterisation, naming cell, arc and corner, when ngspice reports an error or exits non-zero, when any measurement is missing, when a pin of the toml is not a port of the netlist or a port has no pin, or when an output has not come within 2 % of vdd of its rail by the end of the run. A function in a toml that cannot be parsed fails naming the cell and output. No library is written after a failure.
+A run fails the whole characterisation, naming cell, arc and corner, when ngspice reports an error or exits non-zero, when any measurement is missing, when a pin of the toml is not a port of the netlist or a port has no pin, or when an output is not within 2 % of vdd of its rail at the stop of any point. That message gives the output's level, the stop and the point, and says that the output settles after the computed stop. A probe whose output does not settle within its own stop fails in the same way and names the probe. A function in a toml that cannot be parsed fails naming the cell and output. No library is written after a failure.
 
 Measurements
 ------------
 
-The delay runs from the input's 50 % point to the output's last 50 % crossing in the direction of its edge. The output slew is the time between the last 20 % and last 80 % crossings. The delay and slew of an output at a point do not change by more than 1 ps when the maximum step is reduced from 10 ps to 1 ps (tests/test_characterise.py).
+The delay runs from the input's 50 % point to the output's last 50 % crossing in the direction of its edge. The output slew is the time between the last 20 % and last 80 % crossings. The delay and slew of an output do not change by more than 1 ps or 0.5 % when the maximum step is reduced to 1 ps at three points: the middle of the grid, the slowest edge into the lightest load and the fastest edge into the heaviest load (tests/test_characterise.py).
 
-The supply energy of a point is vdd times the charge delivered by the VDD source from the start of the run to its end, less the source's final standing current over the same time, which takes the leakage out. Where an output rises, the supply also charges its load, and the load's C·vdd² is taken out of the rising edge's energy. When several outputs switch in one run, the remainder is shared equally among them. rise_power and fall_power of an output hold these energies for its rising and falling edges, each the mean over the side states of its timing group. An input pin's internal_power holds, for each of its edges, the supply energy in the side states in which no output switches, averaged over them. An input that switches an output in every side state (each input of etal_fa_1) has no such group.
+The supply energy of a point is vdd times the charge delivered by the VDD source from the start of the run to its stop, less the standing current of the final vector over the same time, which takes the leakage out. Where an output rises, the supply also charges its load, and vdd times the load times the output's level at the stop is taken out of the rising edge's energy. When several outputs switch in one run, the remainder is shared equally among them. rise_power and fall_power of an output hold these energies for its rising and falling edges, each the mean over the side states of its timing group. An input pin's internal_power holds, for each of its edges, the supply energy in the side states in which no output switches, averaged over them. An input that switches an output in every side state (each input of etal_fa_1) has no such group.
 
 Pin capacitance is the charge delivered by the input source over the run, less its standing current, divided by vdd. It is taken at an input transition of 0.0966 ns into the lightest load. rise_capacitance is the largest over every side state of the input's rising edge and fall_capacitance the largest over those of its falling edge, and capacitance is the larger of the two. For a diffusion input this includes the internal node that the input charges through its pass gate.
 
@@ -160,20 +177,20 @@ The gates give 3.25 fF and the wiring on S 1.09 fF, an estimate of 4.35 fF. The 
 Run time
 --------
 
-The figures below are from ``$PYTHON_EXE -m etal.characterise``, run on 2026-12-20 on 8 workers over both cells, after ``signoff extract signoff/etal.toml etal_fa_1 etal_mux2_1``.
+The figures below are from ``$PYTHON_EXE -m etal.characterise``, run on 2026-12-21 on 8 workers over both cells, after ``signoff extract signoff/etal.toml etal_fa_1 etal_mux2_1``, with nothing else running on the machine.
 
 .. table:: Run time
 
    ===========  ===============  ====  =============
    cell         corner           runs  core-minutes
    ===========  ===============  ====  =============
-   etal_mux2_1  typ_1p20V_25C    25    3.13
-   etal_mux2_1  slow_1p08V_125C  25    3.35
-   etal_fa_1    typ_1p20V_25C    25    12.14
-   etal_fa_1    slow_1p08V_125C  25    12.99
-   both         both             100   31.61
+   etal_mux2_1  typ_1p20V_25C    26    0.49
+   etal_mux2_1  slow_1p08V_125C  26    0.60
+   etal_fa_1    typ_1p20V_25C    26    2.21
+   etal_fa_1    slow_1p08V_125C  26    2.51
+   both         both             104   5.80
    ===========  ===============  ====  =============
 
-The run took 331 s of wall-clock time. Each 49-point run takes 13.1 to 34.2 core-seconds, about 0.3 to 0.7 s a point, each seven-point run 1.1 to 1.3 core-seconds and each leakage run 0.3 core-seconds. etal_fa_1 has 24 runs of 49 points per corner against twelve for etal_mux2_1, and its runs are longer. At 31.6 core-minutes for two cells, the budget of the design review (at most 40 core-minutes at release 0.2, with five more cells) is not met by this method, and the runs must be shortened before the release 0.2 cells land.
+The run took 46 s of wall-clock time. The runs of a cell include its probe and its leakage run. The same command with a fixed stop of the ramp plus 2 ns plus five times 12 kΩ times the load, ``alterparam`` and ``reset`` between points and a flat 10 ps step took 31.6 core-minutes on 2026-12-20. Three changes give the difference. ``reset`` read the models again at every point, about 45 ms each, and ``alter`` does not. The stop from the cell's own resistance (2.9 to 4.5 kΩ, against the fixed 12 kΩ) and floor cuts the simulated time of a 49-point run from 457 ns to about 180 ns. The longer step of the slow edges saves a third of what remains. With the flat 10 ps step the two cells took 9.3 core-minutes and every delay and slew table was the same as the fixed-stop run's to the last printed digit. With the longer step the largest change of any delay or slew entry is 0.6 %, well within the 5 % or 2 ps of signoff's arcs check, and the energies change by up to 3.6 % of their value (0.2 fJ).
 
-``signoff run signoff/etal.toml`` reads both libraries in its two corners. On 2026-12-20 its liberty (30 items), arcs (142 items) and logic (13 items) checks passed for both cells at both corners.
+``signoff run signoff/etal.toml`` reads both libraries in its two corners. Its liberty, arcs (142 items) and logic checks pass for both cells at both corners in the CI run of doc/budget.rst.

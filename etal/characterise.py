@@ -1,5 +1,6 @@
 import argparse
 import itertools
+import math
 import os
 import queue
 import re
@@ -7,7 +8,7 @@ import subprocess
 import sys
 import time
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -50,14 +51,24 @@ RAMP_PER_SLEW = SLEW_DERATE / (SLEW_UPPER - SLEW_LOWER)
 # stimulus and run length
 EDGE_START = 50e-12
 MAX_STEP = 10e-12
-SETTLE_FLOOR = 2e-9
-SETTLE_TAUS = 5
 LONGEST = 100e-9
 SETTLED = 0.02
 
-# about 2.5 times the output resistance of a drive 1 inverter at the slow corner (4.5 kohm from its
-# 20-80% slew into 0.3 pF). Every run still checks that its outputs reached their rails.
-SETTLE_OHMS = 12e3
+# a slow input edge may take a step of up to its ramp over RAMP_STEPS, never below MAX_STEP
+RAMP_STEPS = 50
+
+# each point stops at the end of its ramp plus the cell's floor plus SETTLE_TAUS output time constants,
+# both measured by a probe of the cell at the fastest edge. Every run still checks that its outputs
+# reached their rails, so a stop set too short fails the build instead of shifting a table.
+SETTLE_TAUS = 4
+FLOOR_MARGIN = 2
+FLOOR_LEAST = 0.1e-9
+
+# the probe runs long enough for any output resistance up to PROBE_OHMS
+PROBE_OHMS = 12e3
+PROBE_FLOOR = 2e-9
+PROBE_TAUS = 5
+PROBE_POINTS = ((SLEWS[0], LOADS[0]), (SLEWS[0], LOADS[-1]))
 
 # input charge is taken at a short edge into the lightest load
 CAPACITANCE_POINT = (SLEWS[1], LOADS[0])
@@ -239,10 +250,29 @@ def quiet_states(cell, pin):
 
 # decks
 
-def stop_time(cell, slew, load):
-    ramp = slew * 1e-9 * RAMP_PER_SLEW
-    settle = SETTLE_FLOOR + SETTLE_TAUS * SETTLE_OHMS / cell.drive * load * 1e-12
-    return min(EDGE_START + ramp + settle, LONGEST)
+def ramp_time(slew):
+    return slew * 1e-9 * RAMP_PER_SLEW
+
+
+@dataclass(frozen=True)
+class Settling:
+    """When the outputs of one cell at one corner have settled: a floor after the ramp and a resistance."""
+    ohms: float
+    floor: float
+    taus: float = SETTLE_TAUS
+
+    def stop(self, slew, load):
+        return min(EDGE_START + ramp_time(slew) + self.floor + self.taus * self.ohms * load * 1e-12, LONGEST)
+
+    def text(self):
+        return f"{self.ohms / 1e3:.3g} kohm, {self.floor * 1e9:.3g} ns floor"
+
+
+PROBE = Settling(PROBE_OHMS, PROBE_FLOOR, PROBE_TAUS)
+
+
+def max_step(slew, least=MAX_STEP):
+    return max(least, ramp_time(slew) / RAMP_STEPS)
 
 
 def measured_until(stop):
@@ -267,40 +297,68 @@ def measure_name(kind, point, output=None):
     return f"{kind}_{output.lower()}_{point}" if output else f"{kind}_{point}"
 
 
-def transient_deck(cell, run, corner, max_step=MAX_STEP):
-    check_ports(cell, run.where)
-    vdd = corner.vdd
+def source_levels(run, corner):
+    """(start, end) in volts of every input over a run's edge."""
     side = dict(run.side)
-    slew, load = run.points[0]
-    lines = [f"{run.stem}", *model_lines(corner), f".include {cell.netlist}",
-             f".param ramp={slew * 1e-9 * RAMP_PER_SLEW:.6g} load={load * 1e-12:.6g}", OPTIONS,
+    levels = {}
+    for pin, level in side.items():
+        levels[pin] = (level * corner.vdd, level * corner.vdd)
+    levels[run.pin] = ((1 - run.edge) * corner.vdd, run.edge * corner.vdd)
+    return levels
+
+
+def pwl(start, end, slew):
+    return f"0 {start:g} {EDGE_START:g} {start:g} {EDGE_START + ramp_time(slew):.6g} {end:g}"
+
+
+def standing_index(steps, index):
+    """The step whose operating point holds the standing currents of a step: the first of its run."""
+    run = steps[index][0]
+    while index and steps[index - 1][0] == run:
+        index -= 1
+    return index
+
+
+def transient_deck(cell, steps, corner, title, least_step=MAX_STEP):
+    """One ngspice deck that runs each step (run, slew, load, stop) in turn; sources and loads are altered
+    between steps, so the netlist and models are read once."""
+    first = steps[0][0]
+    check_ports(cell, first.where)
+    vdd = corner.vdd
+    levels = source_levels(first, corner)
+    slew, load = steps[0][1], steps[0][2]
+    lines = [title, *model_lines(corner), f".include {cell.netlist}", OPTIONS,
              f"v{cell.power} {cell.power} 0 {vdd:g}", f"v{cell.ground} {cell.ground} 0 0"]
-    for pin in cell.inputs:
-        if pin == run.pin:
-            start, end = (1 - run.edge) * vdd, run.edge * vdd
-            lines.append(f"v{pin} {pin} 0 pwl(0 {start:g} {EDGE_START:g} {start:g} {{{EDGE_START:g}+ramp}} {end:g})")
-        else:
-            lines.append(f"v{pin} {pin} 0 {side[pin] * vdd:g}")
+    lines += [f"v{pin} {pin} 0 pwl({pwl(*levels[pin], slew)})" for pin in cell.inputs]
     lines.append(f"xdut {' '.join(cell.ports)} {cell.name}")
-    lines += [f"cload_{output} {output} 0 {{load}}" for output in cell.outputs]
+    lines += [f"cload_{output} {output} 0 {load * 1e-12:.6g}" for output in cell.outputs]
 
     lines += [".control", "set num_threads=1"]
-    switching = dict(run.switching)
-    for index, (slew, load) in enumerate(run.points):
-        if index:
-            lines += [f"alterparam ramp={slew * 1e-9 * RAMP_PER_SLEW:.6g}", f"alterparam load={load * 1e-12:.6g}", "reset"]
-        stop = stop_time(cell, slew, load)
+    for index, (run, slew, load, stop) in enumerate(steps):
+        check_ports(cell, run.where)
+        levels = source_levels(run, corner)
+        if standing_index(steps, index) == index:
+            # standing currents at the run's final vector, which a point's last time step may not have reached
+            lines += [f"alter @v{pin}[pwl] = [ 0 {end:g} 1 {end:g} ]" for pin, (_, end) in levels.items()]
+            lines += ["op", f"let {measure_name('dcsupply', index)} = i(v{cell.power})",
+                      f"let {measure_name('dcinput', index)} = i(v{run.pin})",
+                      f"print {measure_name('dcsupply', index)} {measure_name('dcinput', index)}"]
+        if index or standing_index(steps, index) == index:
+            lines += [f"alter @v{pin}[pwl] = [ {pwl(*levels[pin], slew)} ]" for pin in cell.inputs]
+            lines += [f"alter cload_{output} {load * 1e-12:.6g}" for output in cell.outputs]
         until = measured_until(stop)
-        lines.append(f"tran 1p {stop:.6g} 0 {max_step:.6g}")
+        lines.append(f"tran 1p {stop:.6g} 0 {max_step(slew, least_step):.6g}")
+        switching = dict(run.switching)
         for output in cell.outputs:
             if output in switching:
                 word = "rise" if switching[output] else "fall"
+                band = (1 - SETTLED) * vdd if switching[output] else SETTLED * vdd
                 for kind, share in (("mid", DELAY_THRESHOLD), ("low", SLEW_LOWER), ("high", SLEW_UPPER)):
                     lines.append(f"meas tran {measure_name(kind, index, output)} when v({output})={share * vdd:.6g} {word}=last")
+                lines.append(f"meas tran {measure_name('band', index, output)} when v({output})={band:.6g} {word}=last")
             lines.append(f"meas tran {measure_name('end', index, output)} find v({output}) at={until:.6g}")
         for kind, source in (("supply", cell.power), ("input", run.pin)):
             lines.append(f"meas tran {measure_name('q' + kind, index)} integ i(v{source}) from=0 to={until:.6g}")
-            lines.append(f"meas tran {measure_name('i' + kind, index)} find i(v{source}) at={until:.6g}")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -401,51 +459,136 @@ def point_index(name):
     return int(name.rsplit("_", 1)[1])
 
 
-def simulate(cell, run, corner, folder, max_step=MAX_STEP):
-    vdd = corner.vdd
-    deck = transient_deck(cell, run, corner, max_step)
-    log, returncode, core, wall = ngspice(folder, run.stem, deck, run.where)
+def steps_of(run, settling):
+    return [(run, slew, load, settling.stop(slew, load)) for slew, load in run.points]
 
-    switching = dict(run.switching)
+
+def simulate_steps(cell, steps, corner, folder, stem, where, least_step=MAX_STEP,
+                   late="it settles after the computed stop"):
+    """[point dict] of every step; a step's output that has not settled by its stop fails the run."""
+    vdd = corner.vdd
+    deck = transient_deck(cell, steps, corner, stem, least_step)
+    log, returncode, core, wall = ngspice(folder, stem, deck, where)
+
     names = []
-    for index in range(len(run.points)):
-        names += [measure_name(kind, index, output) for output in switching for kind in ("mid", "low", "high")]
+    for index, (run, *_) in enumerate(steps):
+        names += [measure_name(kind, index, output) for output, _ in run.switching for kind in ("mid", "low", "high")]
         names += [measure_name("end", index, output) for output in cell.outputs]
-        names += [measure_name(kind, index) for kind in ("qsupply", "isupply", "qinput", "iinput")]
+        names += [measure_name(kind, index) for kind in ("qsupply", "qinput")]
+        if standing_index(steps, index) == index:
+            names += [measure_name(kind, index) for kind in ("dcsupply", "dcinput")]
 
     def point_text(name):
-        slew, load = run.points[point_index(name)]
-        return f"slew {slew:g} ns, load {load:g} pF"
+        run, slew, load, _ = steps[point_index(name)]
+        return f"{run.arc}, slew {slew:g} ns, load {load:g} pF"
 
-    values = read_values(log, names, run.where, point_text, returncode)
+    values = read_values(log, names, where, point_text, returncode)
 
-    before = dict(run.side) | {run.pin: 1 - run.edge}
-    levels = cell.output_levels(before) | switching
     points = []
-    for index, (slew, load) in enumerate(run.points):
-        until = measured_until(stop_time(cell, slew, load))
+    for index, (run, slew, load, stop) in enumerate(steps):
+        switching = dict(run.switching)
+        before = dict(run.side) | {run.pin: 1 - run.edge}
+        levels = cell.output_levels(before) | switching
+        until = measured_until(stop)
         for output in cell.outputs:
             end = values[measure_name("end", index, output)]
             if abs(end - levels[output] * vdd) > SETTLED * vdd:
-                raise CharacteriseError(f"{run.where}: {output} is at {end:.4g} V, not settled, at the end of the run "
-                                        f"({until * 1e9:.3g} ns) at slew {slew:g} ns, load {load:g} pF")
-        middle = EDGE_START + slew * 1e-9 * RAMP_PER_SLEW / 2
-        delays, slews = {}, {}
+                raise CharacteriseError(
+                    f"{run.where}: {output} is at {end:.4g} V at the stop ({until * 1e9:.4g} ns) of the point at "
+                    f"slew {slew:g} ns, load {load:g} pF, not within {SETTLED:.0%} of vdd of its rail; {late}")
+        middle = EDGE_START + ramp_time(slew) / 2
+        delays, slews, bands = {}, {}, {}
         for output in switching:
             delays[output] = (values[measure_name("mid", index, output)] - middle) * 1e9
             lower, upper = (values[measure_name(kind, index, output)] for kind in ("low", "high"))
             slews[output] = abs(upper - lower) / SLEW_DERATE * 1e9
-        supply = values[measure_name("qsupply", index)] - values[measure_name("isupply", index)] * until
-        charge = values[measure_name("qinput", index)] - values[measure_name("iinput", index)] * until
+            band = values.get(measure_name("band", index, output))
+            bands[output] = None if band is None else (band - EDGE_START - ramp_time(slew)) * 1e9
+        standing = standing_index(steps, index)
+        supply = values[measure_name("qsupply", index)] - values[measure_name("dcsupply", standing)] * until
+        charge = values[measure_name("qinput", index)] - values[measure_name("dcinput", standing)] * until
+        # the charge that the supply put on a rising load, from where the load ended
+        stored = sum(load * 1e-12 * values[measure_name("end", index, output)]
+                     for output, level in run.switching if level)
         points.append({
             "delay": delays,
             "slew": slews,
-            # pJ drawn from the supply beyond its standing current
+            # ns from the end of the ramp until the output stays within its rail band
+            "settle": bands,
+            "stop": (stop - EDGE_START - ramp_time(slew)) * 1e9,
+            # pJ drawn from the supply beyond its standing current, and what of it the rising loads hold
             "energy": -supply * vdd * 1e12,
+            "stored": stored * vdd * 1e12,
             # pF, charge over swing
             "capacitance": abs(charge) / vdd * 1e12,
         })
+    return points, core, wall
+
+
+def simulate(cell, run, corner, settling, folder, least_step=MAX_STEP):
+    points, core, wall = simulate_steps(cell, steps_of(run, settling), corner, folder, run.stem, run.where, least_step)
     return Outcome(run, points, core, wall)
+
+
+# probe
+
+def probe_steps(cell, corner):
+    """Every switching run at the fastest edge into the lightest load, for the floor, and the first run that
+    moves each output each way into the heaviest load, for the resistance."""
+    switching = [run for run in runs(cell, corner) if run.switching]
+    light, heavy = PROBE_POINTS
+    steps = [(run, *light, PROBE.stop(*light)) for run in switching]
+    for output in cell.outputs:
+        for level in (1, 0):
+            run = next((run for run in switching if (output, level) in run.switching), None)
+            if run is None:
+                raise CharacteriseError(f"cell {cell.name} corner {corner.name}: no arc {'raises' if level else 'lowers'} {output}")
+            if (run, *heavy, PROBE.stop(*heavy)) not in steps:
+                steps.append((run, *heavy, PROBE.stop(*heavy)))
+    return steps
+
+
+def settling_from(measures):
+    """Settling from [(light-load settle after the ramp in ns, heavy-load 20-80% slew in ns, heavy load in pF)]:
+    the largest floor and the largest resistance over them."""
+    if not measures:
+        raise CharacteriseError("no probe measurement to set the stop time from")
+    floor = max(FLOOR_LEAST, FLOOR_MARGIN * max(settle for settle, _, _ in measures) * 1e-9)
+    ohms = max(slew * 1e-9 / (load * 1e-12 * math.log((1 - SLEW_LOWER) / (1 - SLEW_UPPER)))
+               for _, slew, load in measures)
+    return Settling(ohms, floor)
+
+
+@dataclass
+class Probe:
+    cell: str
+    corner: str
+    settling: Settling
+    points: int
+    core_seconds: float
+    wall_seconds: float
+
+
+def simulate_probe(cell, corner, folder):
+    steps = probe_steps(cell, corner)
+    where = f"cell {cell.name} arc probe corner {corner.name}"
+    late = f"it does not settle within the probe's own stop ({PROBE.text()})"
+    points, core, wall = simulate_steps(cell, steps, corner, folder, f"{cell.name}-{corner.name}-probe", where,
+                                        late=late)
+    light, heavy = PROBE_POINTS
+    measures = []
+    for index, (run, slew, load, _) in enumerate(steps):
+        for output, _ in run.switching:
+            settle = points[index]["settle"][output]
+            if settle is None:
+                raise CharacteriseError(f"cell {cell.name} arc {run.arc} corner {corner.name}: {output} never came "
+                                        f"within {SETTLED:.0%} of vdd of its rail in the probe at slew {slew:g} ns, "
+                                        f"load {load:g} pF")
+            if (slew, load) == light:
+                measures.append((settle, 0.0, heavy[1]))
+            else:
+                measures.append((0.0, points[index]["slew"][output], load))
+    return Probe(cell.name, corner.name, settling_from(measures), len(steps), core, wall)
 
 
 def simulate_leakage(cell, corner, folder):
@@ -483,12 +626,9 @@ def shape(points, key, output=None):
 
 
 def internal_energy(outcome, corner):
-    """Per switching output at each point, pJ: supply energy less the load's CV^2 where the supply charges it."""
-    rising = [output for output, level in outcome.run.switching if level]
+    """Per switching output at each point, pJ: supply energy less the charge it put on the rising loads, at vdd."""
     count = len(outcome.run.switching)
-    energies = []
-    for point, (_, load) in zip(outcome.points, outcome.run.points):
-        energies.append({"energy": (point["energy"] - len(rising) * load * corner.vdd ** 2) / count})
+    energies = [{"energy": (point["energy"] - point["stored"]) / count} for point in outcome.points]
     return shape(energies, "energy")
 
 
@@ -693,49 +833,61 @@ def cores():
 
 
 def characterise(cells, corners, root=None, workers=None):
-    """{corner name: [CellTables]}, and the outcomes for the summary. Raises with every failure."""
+    """{corner name: [CellTables]}, and every result for the summary. Raises with every failure."""
     root = root or kit.BUILD / "char"
     count = workers or cores()
     pool = Workers(root, count)
-    jobs = []
-    for corner in corners:
-        for cell in cells:
-            jobs.append(("leakage", cell, None, corner))
-            jobs += [("run", cell, run, corner) for run in runs(cell, corner)]
 
-    def work(job):
-        kind, cell, run, corner = job
+    def guarded(function, *arguments):
         try:
-            if kind == "leakage":
-                return pool.call(simulate_leakage, cell, corner)
-            return pool.call(simulate, cell, run, corner)
+            return pool.call(function, *arguments)
         except CharacteriseError as error:
             return error
 
+    # the probe of a cell and corner sets the stop times of its runs, so its runs start once it is done
     with ThreadPoolExecutor(max_workers=count) as executor:
-        results = list(executor.map(work, jobs))
+        probes = {executor.submit(guarded, simulate_probe, cell, corner): (cell, corner)
+                  for corner in corners for cell in cells}
+        leakages = [executor.submit(guarded, simulate_leakage, cell, corner) for corner in corners for cell in cells]
+        started = {}
+        for future in as_completed(probes):
+            probe = future.result()
+            if isinstance(probe, Probe):
+                cell, corner = probes[future]
+                started[(cell.name, corner.name)] = [executor.submit(guarded, simulate, cell, run, corner, probe.settling)
+                                                     for run in runs(cell, corner)]
+        results = [future.result() for future in probes] + [future.result() for future in leakages]
+        results += [future.result() for corner in corners for cell in cells
+                    for future in started.get((cell.name, corner.name), [])]
     errors = [result for result in results if isinstance(result, CharacteriseError)]
     if errors:
         raise CharacteriseError("\n".join(str(error) for error in errors))
 
     outcomes = {(result.run.cell, result.run.corner, result.run.pin, result.run.side, result.run.edge): result
                 for result in results if isinstance(result, Outcome)}
-    leakages = {(result.cell, result.corner): result for result in results if isinstance(result, Leakage)}
-    tables = {corner.name: [collect(cell, corner, outcomes, leakages[(cell.name, corner.name)]) for cell in cells]
+    leakage = {(result.cell, result.corner): result for result in results if isinstance(result, Leakage)}
+    tables = {corner.name: [collect(cell, corner, outcomes, leakage[(cell.name, corner.name)]) for cell in cells]
               for corner in corners}
     return tables, results
 
 
 def summary(results, wall_seconds, count):
-    lines = [f"{'cell':14} {'corner':16} {'arc':48} {'points':>6} {'core s':>8} {'wall s':>8}"]
+    lines = [f"{'cell':14} {'corner':16} {'arc':48} {'points':>6} {'core s':>8} {'wall s':>8} {'margin ns':>9}"]
     per_corner = {}
     for result in results:
+        margin = ""
         if isinstance(result, Outcome):
             cell, corner, arc, points = result.run.cell, result.run.corner, result.run.arc, len(result.points)
+            spare = [point["stop"] - settle for point in result.points for settle in point["settle"].values()
+                     if settle is not None]
+            margin = f"{min(spare):9.3f}" if spare else ""
+        elif isinstance(result, Probe):
+            cell, corner, arc, points = result.cell, result.corner, f"probe: {result.settling.text()}", result.points
         else:
             cell, corner, arc, points = result.cell, result.corner, "leakage", len(result.watts)
         per_corner[corner] = per_corner.get(corner, 0) + result.core_seconds
-        lines.append(f"{cell:14} {corner:16} {arc:48} {points:6d} {result.core_seconds:8.2f} {result.wall_seconds:8.2f}")
+        lines.append(f"{cell:14} {corner:16} {arc:48} {points:6d} {result.core_seconds:8.2f} {result.wall_seconds:8.2f}"
+                     f" {margin}".rstrip())
     lines.append("")
     for corner, seconds in per_corner.items():
         lines.append(f"corner {corner}: {seconds:.1f} core-s ({seconds / 60:.2f} core-min)")

@@ -25,6 +25,11 @@ def mux():
     return char.load_cell("etal_mux2_1")
 
 
+@pytest.fixture(scope="module")
+def settling(mux):
+    return char.simulate_probe(mux, TYP, folder("probe")).settling
+
+
 def case(name):
     return char.load_cell(name, CASES / name / f"{name}.toml", CASES / name / f"{name}.spice")
 
@@ -60,15 +65,76 @@ def operating_point(cell, vector, lets, where):
     return char.read_values(log, list(lets), where, lambda name: name, returncode)
 
 
-# accuracy of the time step
+# accuracy of the time step: the middle of the grid, the slowest edge, the heaviest load
 
-def test_ten_picosecond_step_matches_one_picosecond(mux):
-    run = first_arc(mux, (MIDDLE,))
-    coarse = char.simulate(mux, run, TYP, folder("coarse"), max_step=10e-12).points[0]
-    fine = char.simulate(mux, run, TYP, folder("fine"), max_step=1e-12).points[0]
+@pytest.mark.parametrize("point", [MIDDLE, (char.SLEWS[-1], char.LOADS[0]), (char.SLEWS[0], char.LOADS[-1])],
+                         ids=["middle", "slow_edge", "heavy_load"])
+def test_product_step_matches_one_picosecond(mux, settling, point):
+    run = first_arc(mux, (point,))
+    coarse = char.simulate(mux, run, TYP, settling, folder("coarse")).points[0]
+    original = char.RAMP_STEPS
+    try:
+        char.RAMP_STEPS = float("inf")
+        fine = char.simulate(mux, run, TYP, settling, folder("fine"), least_step=1e-12).points[0]
+    finally:
+        char.RAMP_STEPS = original
     for kind in ("delay", "slew"):
         for output, value in fine[kind].items():
-            assert abs(coarse[kind][output] - value) < 1e-3, (kind, output, coarse[kind][output], value)
+            error = abs(coarse[kind][output] - value)
+            assert error < 1e-3 or error < 0.005 * value, (kind, output, coarse[kind][output], value)
+
+
+# stop rule
+
+def test_output_settling_just_after_the_stop_fails(mux):
+    point = (char.SLEWS[0], char.LOADS[-1])
+    run = first_arc(mux, (point,))
+    settle = char.simulate(mux, run, TYP, char.PROBE, folder("settle")).points[0]["settle"]["X"] * 1e-9
+    late = char.Settling(ohms=0.0, floor=settle - 20e-12)
+    with pytest.raises(char.CharacteriseError, match=where_pattern("etal_mux2_1", "A0", "X")
+                       + r"X is at [0-9.]+ V at the stop .* not within 2% of vdd of its rail; "
+                         "it settles after the computed stop"):
+        char.simulate(mux, run, TYP, late, folder("late"))
+    early = char.Settling(ohms=0.0, floor=settle + 20e-12)
+    char.simulate(mux, run, TYP, early, folder("early"))
+
+
+def test_output_that_never_settles_fails():
+    cell = case("char_weak")
+    with pytest.raises(char.CharacteriseError, match=where_pattern("char_weak") + r"Y is at .* not within 2% of vdd "
+                       r"of its rail; it does not settle within the probe's own stop"):
+        char.simulate_probe(cell, TYP, folder("weak"))
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["forward", "reversed"])
+def test_shortest_and_longest_stop_of_the_grid(order):
+    settling = char.Settling(ohms=4.5e3, floor=0.5e-9)
+    run = char.Run("cell", TYP.name, "A", (), 1, (("Y", 0),), char.grid()[::order])
+    stops = {(slew, load): stop for _, slew, load, stop in char.steps_of(run, settling)}
+    shortest, longest = min(stops, key=stops.get), max(stops, key=stops.get)
+    assert shortest == (char.SLEWS[0], char.LOADS[0])
+    assert longest == (char.SLEWS[-1], char.LOADS[-1])
+    ramp = char.SLEWS[-1] * 1e-9 / 0.6
+    assert stops[longest] == pytest.approx(char.EDGE_START + ramp + 0.5e-9 + 4 * 4.5e3 * 0.3e-12)
+    assert stops[shortest] == pytest.approx(char.EDGE_START + 0.0186e-9 / 0.6 + 0.5e-9 + 4 * 4.5e3 * 0.001e-12)
+
+
+SMALL = (0.2, 0.0, 0.3)
+LARGE = (0.0, 0.9, 0.3)
+
+
+@pytest.mark.parametrize("measures", [[SMALL, LARGE, (0.3, 0.0, 0.3)], [(0.3, 0.0, 0.3), LARGE, SMALL]],
+                         ids=["ascending", "descending"])
+def test_settling_takes_the_largest_floor_and_resistance(measures):
+    settling = char.settling_from(measures)
+    assert settling.floor == pytest.approx(2 * 0.3e-9)
+    # 0.9 ns from 20 to 80 % into 0.3 pF is 0.9 / (0.3 ln 4) ns per pF
+    assert settling.ohms == pytest.approx(0.9e-9 / (0.3e-12 * 1.3862944))
+
+
+def test_settling_without_measurements_fails():
+    with pytest.raises(char.CharacteriseError, match="no probe measurement"):
+        char.settling_from([])
 
 
 # slowest side state
@@ -92,7 +158,7 @@ def test_unate_arc_holds_the_slowest_side_state(mux, slow_side):
         slow = run.pin == "A0" and sides.index(run.side) == [0, 2][slow_side]
         points = [{"delay": {output: 0.5 if slow else 0.1 for output, _ in run.switching},
                    "slew": {output: 0.4 if slow else 0.2 for output, _ in run.switching},
-                   "energy": 0.001, "capacitance": 0.002} for _ in run.points]
+                   "energy": 0.001, "stored": 0.0, "capacitance": 0.002} for _ in run.points]
         outcomes[(run.cell, run.corner, run.pin, run.side, run.edge)] = char.Outcome(run, points, 0, 0)
     tables = char.collect(mux, TYP, outcomes, leakage)
     entry = next(entry for entry in tables.timing if entry["pin"] == "A0")
@@ -104,26 +170,26 @@ def test_unate_arc_holds_the_slowest_side_state(mux, slow_side):
 
 # failures name cell, arc and corner
 
-def where_pattern(cell):
-    return rf"cell {cell} arc A (rise|fall) to Y (rise|fall) corner typ_1p20V_25C: "
+def where_pattern(cell, pin="A", output="Y"):
+    return rf"cell {cell} arc {pin} (rise|fall) to {output} (rise|fall)( with [^ ]+( [^ ]+)*)? corner typ_1p20V_25C: "
 
 
 def test_missing_port_fails():
     cell = case("char_noport")
     with pytest.raises(char.CharacteriseError, match=where_pattern("char_noport") + "char_noport.spice has no port Y"):
-        char.simulate(cell, first_arc(cell, (MIDDLE,)), TYP, folder("noport"))
+        char.simulate(cell, first_arc(cell, (MIDDLE,)), TYP, char.PROBE, folder("noport"))
 
 
 def test_ngspice_error_fails():
     cell = case("char_badmodel")
     with pytest.raises(char.CharacteriseError, match=where_pattern("char_badmodel") + "ngspice reports"):
-        char.simulate(cell, first_arc(cell, (MIDDLE,)), TYP, folder("badmodel"))
+        char.simulate(cell, first_arc(cell, (MIDDLE,)), TYP, char.PROBE, folder("badmodel"))
 
 
 def test_missing_measurement_fails():
     cell = case("char_stuck")
     with pytest.raises(char.CharacteriseError, match=where_pattern("char_stuck") + "no measurement mid_y_0 "):
-        char.simulate(cell, first_arc(cell, (MIDDLE,)), TYP, folder("stuck"))
+        char.simulate(cell, first_arc(cell, (MIDDLE,)), TYP, char.PROBE, folder("stuck"))
 
 
 def test_garbled_function_fails():
@@ -162,7 +228,7 @@ def test_leakage_is_off_current_and_gate_tunnelling(mux):
     assert abs(supplied / (off + tunnelling) - 1) < 0.3, (supplied, off, tunnelling)
 
 
-def test_select_capacitance_is_its_gates(mux):
+def test_select_capacitance_is_its_gates(mux, settling):
     where = f"cell {mux.name} arc capacitance corner {TYP.name}"
     gates = [(name, model) for name, _, gate, _, model in extracted_devices(mux) if gate == "S"]
     lets = {f"gate_{index}": f"@n.xdut.{name}.n{model}[lp_cox] + @n.xdut.{name}.n{model}[cgsol]"
@@ -178,7 +244,8 @@ def test_select_capacitance_is_its_gates(mux):
     measured = []
     for run in char.runs(mux, TYP):
         if run.pin == "S":
-            outcome = char.simulate(mux, dataclasses.replace(run, points=(char.CAPACITANCE_POINT,)), TYP, folder("select"))
+            outcome = char.simulate(mux, dataclasses.replace(run, points=(char.CAPACITANCE_POINT,)), TYP, settling,
+                                    folder("select"))
             measured.append(outcome.points[0]["capacitance"])
     assert len(gates) == 4
     assert abs(max(measured) / hand - 1) < 0.3, (max(measured), hand)
@@ -213,7 +280,7 @@ def test_leakage_is_off_current_alone(mux):
 
 @pytest.mark.xfail(strict=True, reason="drawn W L Cox overstates the gate charge; the model's effective "
                                        "channel is far shorter than the drawn 0.13 um")
-def test_select_capacitance_is_drawn_gate_area(mux):
+def test_select_capacitance_is_drawn_gate_area(mux, settling):
     where = f"cell {mux.name} arc capacitance corner {TYP.name}"
     gates = [(name, model) for name, _, gate, _, model in extracted_devices(mux) if gate == "S"]
     lets = {f"overlap_{index}": f"@n.xdut.{name}.n{model}[cgsol] + @n.xdut.{name}.n{model}[cgdol]"
@@ -238,6 +305,7 @@ def test_select_capacitance_is_drawn_gate_area(mux):
     measured = []
     for run in char.runs(mux, TYP):
         if run.pin == "S":
-            outcome = char.simulate(mux, dataclasses.replace(run, points=(char.CAPACITANCE_POINT,)), TYP, folder("select_plain"))
+            outcome = char.simulate(mux, dataclasses.replace(run, points=(char.CAPACITANCE_POINT,)), TYP, settling,
+                                    folder("select_plain"))
             measured.append(outcome.points[0]["capacitance"])
     assert abs(max(measured) / hand - 1) < 0.3, (max(measured), hand)

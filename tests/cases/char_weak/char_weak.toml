@@ -1,0 +1,9 @@
+drive = 1
+diffusion_inputs = []
+[pins]
+A = "input"
+Y = "output"
+VDD = "power"
+VSS = "ground"
+[function]
+Y = "!A"
