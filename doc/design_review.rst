@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed in two rounds. The first round gave findings R1 to R11, the second round gave case S1. Each row names the failing case, its severity, what the project does about it and the test or run that covers it. A row whose test comes with a later part of release 0.1 or with a later release names that part, and the part stands in signoff/pending until it is built.
+The plan was reviewed in two rounds. The first round gave findings R1 to R11, the second round gave case S1. A review of the release 0.2 work gave findings R12 to R16. Each row names the failing case, its severity, what the project does about it and the test or run that covers it. A row whose test comes with a later part of release 0.1 or with a later release names that part, and the part stands in signoff/pending until it is built.
 
 .. list-table::
    :header-rows: 1
@@ -30,8 +30,8 @@ The plan was reviewed in two rounds. The first round gave findings R1 to R11, th
    * - R4
      - Characterisation of every arc at two corners overruns a 2-core CI budget of 60 minutes.
      - high
-     - Stage times are printed by every ``make test``. Characterisation runs at a 10 ps maximum step and stops each point's transient from that point's slew and load. The two release 0.1 cells take 31.6 core-minutes, so the 40 core-minute budget of release 0.2 is not met by this method yet; the runs must be shortened before the release 0.2 cells land.
-     - ``make test`` prints the stage table (etal/stage.py); runs are recorded in doc/budget.rst and doc/characterisation.rst. tests/test_characterise.py compares one point at 10 ps with the same point at 1 ps within 1 ps.
+     - Stage times are printed by every ``make test``. Characterisation runs at a 10 ps maximum step (the ramp over 50 for the slowest edges) and stops each point once its output has settled, from the cell's own measured output resistance and settling floor (R12).
+     - ``make test`` prints the stage table (etal/stage.py); runs are recorded in doc/budget.rst and doc/characterisation.rst. tests/test_characterise.py compares three points at the product's step with the same points at 1 ps within 1 ps or 0.5 %.
    * - R5
      - A simulation with no limit can stall CI with no arc named.
      - medium
@@ -72,3 +72,28 @@ The plan was reviewed in two rounds. The first round gave findings R1 to R11, th
      - high
      - etal_fa_1 keeps the equations of PEG-FA Design 1 but drives S and CO from inverters (22 devices, not 18). The case held: in an 8-bit chain the 18-device reconstruction's carry delay is 1.43 times (rising) and 1.23 times (falling) the sum of its arcs, etal_fa_1's is 1.00 and 0.98 times.
      - doc/circuits.rst, carry ripple, from benches/ripple.py; tests/test_ripple.py holds etal_fa_1's ratio between 0.9 and 1.1 and the reconstruction's at 1.15 or more. The restoration deck comes with release 0.2 (brief:0.2:deck:restoration).
+   * - R12
+     - Characterisation of the two release 0.1 cells takes 31.6 core-minutes, most of it after the outputs have settled, so a 2-core CI run passes 60 minutes after the fourth new cell.
+     - high
+     - Each point stops at the end of its ramp plus the cell's settling floor plus four output time constants, both measured by a probe run per cell and corner, and every run still fails with cell, arc and corner named when an output has not settled by its stop. Points are set with ``alter`` instead of ``alterparam`` and ``reset``, which read the models again at every point. No table, threshold, grid point, corner or limit changed. The two cells take 5.8 core-minutes at both corners (``python -m etal.characterise`` on 2026-12-21, doc/characterisation.rst).
+     - tests/test_characterise.py: an output that settles 20 ps after its stop fails naming cell, arc and corner while one 20 ps before passes, a cell whose output never reaches its rail band fails in the probe, the shortest and longest stops of the grid in both orders of the points, the probe's largest floor and resistance in both orders, no probe measurement fails, and three points against a 1 ps step. ``taskset -c 0,1 make test`` on a fresh clone on 2026-12-21 took 6 min 31 s and ended in SIGNOFF PASS with arcs 142 of 142 (doc/budget.rst).
+   * - R13
+     - case_fa12's levels depend on corner and history, so levels from the slow corner alone fail logic at the typical corner.
+     - high
+     - The swing bench steps through every ordered pair of input vectors at both corners and takes the envelope.
+     - Comes with the restoration deck and the swing bench (brief:0.2:bench:swing, brief:0.2:cell:case_fa12).
+   * - R14
+     - A restoration rule on the output's whole channel-connected component passes an inverter whose output reaches another inverter's output through one NMOS and flags both outputs of peg_fa18.
+     - medium
+     - The channel graph is cut at the rails and at the output, and every part that touches the output must touch exactly one rail with devices of that rail's type only and no pin.
+     - Comes with the restoration deck (brief:0.2:deck:restoration).
+   * - R15
+     - A target of 8 sites for a redrawn etal_mux2_1 lies below the floor that the kit's contact and active rules give its topology.
+     - medium
+     - The redraw targets 9 sites for etal_mux2_1 and 18 for etal_fa_1.
+     - Comes with the dense redraw of etal_fa_1 and etal_mux2_1, which is not done yet; the widths table of doc/circuits.rst will name it.
+   * - R16
+     - The ``says`` lines of the faults bulk_signal, undeclared and stale name places in today's layout, and a label moved a fixed distance lands elsewhere in a redrawn cell.
+     - low
+     - The redraw rewrites the three ``says`` lines, and the copy that moves A1's label places it at the centre of A0's pin shape.
+     - Comes with the dense redraw of etal_fa_1 and etal_mux2_1; signoff's faults check in every CI run holds the present lines.
