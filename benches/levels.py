@@ -20,8 +20,8 @@ CORNERS = {
 LOAD = 300e-15
 EDGE = 100e-12
 
-# 1% settling into 300 fF took at most 3.3 ns (typ) and 5.0 ns (slow) over
-# every vector, so 10 ns leaves twice the slow figure
+# 1% settling into 300 fF took at most 3.5 ns (typ) and 5.3 ns (slow) over
+# every vector of the three cells, so 10 ns leaves 1.9 times the slow figure
 HOLD = 10e-9
 
 SWING = 0.10

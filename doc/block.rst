@@ -1,7 +1,7 @@
 Routed block
 ============
 
-blocks/adders holds a structural Verilog top, its SDC and an OpenROAD-flow-scripts config.mk on the ihp-sg13g2 platform. The top registers its inputs and outputs in sg13g2_dfrbpq_1 flip-flops and holds an 8-bit ripple-carry adder of etal_fa_1, whose top sum bit and carry out go to an etal_mux2_1. Every row cell of signoff/etal.toml is instantiated, which tests/test_block.py checks. etal_fam_1 is not drawn yet, so the block does not hold it.
+blocks/adders holds a structural Verilog top, its SDC and an OpenROAD-flow-scripts config.mk on the ihp-sg13g2 platform. The top registers its inputs and outputs in sg13g2_dfrbpq_1 flip-flops and holds two 8-bit ripple-carry adders on the same registered operands, one of etal_fa_1 and one of etal_fam_1, each with its own registered sum and carry out. The top sum bit and carry out of the etal_fa_1 chain go to an etal_mux2_1. Every row cell of signoff/etal.toml is instantiated, which tests/test_block.py checks.
 
 The flow reads the project's LEF, typical Liberty and GDS from build/ as additional views. config.mk stops the flow with a message when one of them is missing, so that the flow can never fall back to the kit's cells alone. ``make block`` runs the flow in build/block/ and then ``python -m etal.block``, which reads the flow's figures and measures two of them a second way. In ``make test`` the block starts after the typical Liberty is written and runs beside the slow corner's characterisation.
 
@@ -18,17 +18,17 @@ The flow reads the project's LEF, typical Liberty and GDS from build/ as additio
    seed               OR_SEED = 1
    =================  ==========================================
 
-.. table:: Figures of the routed block, from ``make block`` run on 2026-12-20 (8 cores, 2 min 55 s)
+.. table:: Figures of the routed block, from ``make block`` run on 2026-12-21 (8 cores, 1 min 8 s)
 
    ======================  ===========  ==================================================
    figure                  value        second measure
    ======================  ===========  ==================================================
-   placed cells            74           74 instances in 6_final.v
-   cell area               2057.5 um²   2057.5 um², the LEF areas of the cells of 6_final.v
+   placed cells            109          109 instances in 6_final.v
+   cell area               2943.0 um²   2943.0 um², the LEF areas of the cells of 6_final.v
    core area               11583.1 um²  the configured 110 x 110 um core less row rounding
-   routed wire length      2524 um      2608 um, Metal2 to Metal4 area of 6_final.gds over the 0.2 um wire width
+   routed wire length      3406 um      3522 um, Metal2 to Metal4 area of 6_final.gds over the 0.2 um wire width
    ======================  ===========  ==================================================
 
 The cell area leaves out the fill cells. The second measure of the wire length leaves out Metal1, which also holds the rails and the cells' own wiring, and Metal5, which holds the power grid, so it is only an estimate. tests/test_block.py holds it within 30 % of the router's figure and the cell area within 1 %.
 
-signoff's routed check on 6_final.odb and 6_final.gds passed on the same run: both cells are used as now drawn, LVS matches 1230 devices and KLayout's DRC finds no violation.
+signoff's routed check on 6_final.odb and 6_final.gds passed on the same build: all three cells are used as now drawn, LVS matches 1808 devices and KLayout's DRC finds no violation. The flow's final report gives a worst setup slack of 0.73 ns at the 3.0 ns clock.

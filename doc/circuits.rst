@@ -1,7 +1,22 @@
 Circuits
 ========
 
-The library contains two cells built from gate diffusion input (GDI) stages, a 2-input multiplexer (etal_mux2_1) and a full adder (etal_fa_1). Every device is an sg13_lv_nmos or sg13_lv_pmos with L = 0.13 µm and one finger. Every NMOS bulk is on VSS and every PMOS bulk on VDD. Internal devices are 0.50 µm (NMOS) and 0.75 µm (PMOS) wide, and each output is driven by an inverter of 0.74 µm and 1.12 µm, the sizes of sg13g2_inv_1.
+The library contains two cells built from gate diffusion input (GDI) stages, a 2-input multiplexer (etal_mux2_1) and a full adder (etal_fa_1), and a static CMOS mirror adder (etal_fam_1) as the reference they are measured against. Every device is an sg13_lv_nmos or sg13_lv_pmos with L = 0.13 µm and one finger. Every NMOS bulk is on VSS and every PMOS bulk on VDD. The internal devices of etal_mux2_1 and etal_fa_1 are 0.50 µm (NMOS) and 0.75 µm (PMOS) wide, those of etal_fam_1 0.42 µm on both rows, and each output is driven by an inverter of 0.74 µm and 1.12 µm, the sizes of sg13g2_inv_1.
+
+.. table:: Cell widths
+
+   ==============  =====  ===========
+   cell            sites  width (µm)
+   ==============  =====  ===========
+   etal_mux2_1     10     4.80
+   etal_fa_1       25     12.00
+   etal_fam_1      20     9.60
+   sg13g2_xor2_1   8      3.84
+   sg13g2_xnor2_1  8      3.84
+   sg13g2_mux2_1   10     4.80
+   ==============  =====  ===========
+
+The etal widths are those of the recipes in cells/, the kit's those of sg13g2_stdcell.lef.
 
 An input may reach a source or drain inside the cell (the diffusion_inputs listed in the cell's toml), but no output is connected to an input through a channel. Every output is the drain of a complementary inverter.
 
@@ -72,6 +87,83 @@ For the carry, an inverter makes CIN from CI. Two transmission gates select CON 
    XP11    pmos  CO     CON   VDD     1.12
    ======  ====  =====  ====  ======  ======
 
+etal_fam_1
+----------
+
+The mirror adder is the 28-transistor static CMOS full adder. Its carry stage gives CON = not majority(A, B, CI) and its sum stage SN = not (A xor B xor CI), computed as not (A·B·CI + CON·(A + B + CI)). Each stage's pull-up is the same series-parallel network as its pull-down, so the PMOS row repeats the NMOS row net for net. Inverters make CO from CON and S from SN. Both outputs are the drains of complementary stages.
+
+.. table:: etal_fam_1 devices (PMOS XPk as XNk with VDD, XP, YP, ZP, W1P and W2P)
+
+   ======  ====  =====  ====  ======  ======
+   device  type  drain  gate  source  W (µm)
+   ======  ====  =====  ====  ======  ======
+   XN1     nmos  X      A     VSS     0.42
+   XN2     nmos  X      B     VSS     0.42
+   XN3     nmos  CON    CI    X       0.42
+   XN4     nmos  CON    B     Y       0.42
+   XN5     nmos  Y      A     VSS     0.42
+   XN6     nmos  Z      A     VSS     0.42
+   XN7     nmos  Z      B     VSS     0.42
+   XN8     nmos  Z      CI    VSS     0.42
+   XN9     nmos  SN     CON   Z       0.42
+   XN10    nmos  SN     A     W1      0.42
+   XN11    nmos  W1     B     W2      0.42
+   XN12    nmos  W2     CI    VSS     0.42
+   XN13    nmos  CO     CON   VSS     0.74
+   XN14    nmos  S      SN    VSS     0.74
+   ======  ====  =====  ====  ======  ======
+
+XP1 to XP12 are 0.42 µm wide, XP13 and XP14 1.12 µm.
+
+Stick diagram
+~~~~~~~~~~~~~
+
+One gate order serves both rows, so every gate column runs straight from the NMOS row to the PMOS row. The rows hold four diffusion strips. Read left to right, with gates in capitals, contacted nodes in brackets and contact-free series nodes in parentheses, the NMOS row is::
+
+   [CO] CON [VSS] A (Y) B [CON] | [CON] CI [X] A [VSS] B [X] | [VSS] A [Z] B [VSS] CI [Z] CON [SN] | [SN] A (W1) B (W2) CI [VSS] SN [S]
+
+The PMOS row is the same with VDD, XP, YP, ZP, W1P and W2P. The first strip holds the CO inverter and the carry's series pair, the second the carry's parallel pair and its CI device, the third the sum's parallel devices and its CON device, and the fourth the sum's series stack and the S inverter. The node between a 0.42 µm device and an inverter is contacted by the narrower device, and the inverter's diffusion keeps 0.07 µm from the narrower gate.
+
+CON and SN must join their NMOS and PMOS diffusions and reach gates in other columns. Each crosses the channel as a poly column of its own, placed in the gap where its strip ends meet its own net on both sides, and each runs under the NMOS row on a poly track to the gates it drives. No vertical Metal1 therefore crosses the input bars. CI runs over the PMOS row on a second poly track. X, Z and their PMOS twins appear twice in their strips and are joined over the rail contact between them.
+
+.. table:: Gate columns of etal_fam_1
+
+   ======  ======================================
+   x (µm)  column
+   ======  ======================================
+   0.56    CON, CO inverter
+   1.07    A
+   1.58    B
+   2.12    CON crossunder, in the gap between strips 1 and 2
+   2.66    CI
+   3.17    A
+   3.68    B
+   4.70    A
+   5.21    B
+   5.72    CI
+   6.23    CON
+   6.77    SN crossunder, in the gap between strips 3 and 4
+   7.31    A
+   7.82    B
+   8.33    CI
+   8.84    SN, S inverter
+   ======  ======================================
+
+.. table:: Tracks of etal_fam_1
+
+   =========  ==========  ========  ===============================================================
+   track      y (µm)      layer     nets, with their x span in µm
+   =========  ==========  ========  ===============================================================
+   under      0.315       GatPoly   CON 0.56 to 6.23, SN 6.77 to 8.84
+   nmos join  1.38        Metal1    CON 1.71 to 2.54, X 2.79 to 4.07, Z 4.83 to 6.11, SN 6.36 to 7.19
+   a          1.72        Metal1    CO 0.18 to 0.76, A 0.94 to 7.44, CI 7.62 to 8.46, S 8.64 to 9.23
+   b          2.06        Metal1    B 1.13 to 7.95
+   pmos join  2.40        Metal1    CON, XP, ZP and SN at the spans of the nmos join
+   over       3.465       GatPoly   CI 2.66 to 8.33
+   =========  ==========  ========  ===============================================================
+
+The input bars and the outputs widen where the join tracks leave room, down to 1.27 µm (A at 0.94 to 1.53 and 4.25 to 4.65 µm, CI, CO and S over their whole span) or up to 2.51 µm (B at 1.13 to 1.53 and 4.25 to 4.65 µm), so that a Via1 fits on them. The cell is 20 sites wide (9.60 µm) against 25 sites for etal_fa_1. Every device column sits at the contacted pitch of 0.51 µm, also at the contact-free nodes, because each input column carries its own poly contact in the channel.
+
 Output levels
 -------------
 
@@ -86,9 +178,9 @@ The levels were simulated on the schematic netlists in ngspice, with no layout p
    slow_1p08V_125C  mos_ss  1.08 V  125 °C
    ===============  ======  ======  ===========
 
-Each cell is stepped through every input vector in binary order with 100 ps input edges, and every output is loaded with 300 fF, the largest load of the Liberty tables. Each vector is held for 10 ns and the outputs are sampled 10 ps before the next edge. The hold is twice the slowest settling to within 1 % of vdd seen over every vector of both cells (5.0 ns at the slow corner). The expected value of each output is computed from the function in the cell's toml. An output passes when every high is within 10 % of vdd from vdd and every low within 10 % of vdd from 0.
+Each cell is stepped through every input vector in binary order with 100 ps input edges, and every output is loaded with 300 fF, the largest load of the Liberty tables. Each vector is held for 10 ns and the outputs are sampled 10 ps before the next edge. The hold is 1.9 times the slowest settling to within 1 % of vdd seen over every vector of the three cells (5.25 ns, etal_fam_1 at the slow corner). The expected value of each output is computed from the function in the cell's toml. An output passes when every high is within 10 % of vdd from vdd and every low within 10 % of vdd from 0.
 
-.. table:: Output levels, from ``$PYTHON_EXE benches/levels.py`` run on 2026-12-20
+.. table:: Output levels, from ``$PYTHON_EXE benches/levels.py`` run on 2026-12-21
 
    ===========  ===============  ======  ================  ================  ====
    cell         corner           output  lowest high (mV)  highest low (mV)  pass
@@ -99,9 +191,13 @@ Each cell is stepped through every input vector in binary order with 100 ps inpu
    etal_fa_1    typ_1p20V_25C    S       1200.000          0.000             yes
    etal_fa_1    slow_1p08V_125C  CO      1079.985          0.001             yes
    etal_fa_1    slow_1p08V_125C  S       1079.985          0.001             yes
+   etal_fam_1   typ_1p20V_25C    CO      1200.000          0.000             yes
+   etal_fam_1   typ_1p20V_25C    S       1200.000          0.000             yes
+   etal_fam_1   slow_1p08V_125C  CO      1079.984          0.001             yes
+   etal_fam_1   slow_1p08V_125C  S       1079.979          0.001             yes
    ===========  ===============  ======  ================  ================  ====
 
-Every sampled level is within 15 µV of its rail at both corners.
+Every sampled level is within 21 µV of its rail at both corners.
 
 Carry ripple
 ------------

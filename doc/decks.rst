@@ -148,6 +148,11 @@ The two orientations are R0 and MY. A row flipped in y (MX, FS in DEF) leaves ev
    etal_fa_1    CI   2 of 14     5 / 5
    etal_fa_1    CO   2 of 14     2 / 1
    etal_fa_1    S    2 of 14     3 / 0
+   etal_fam_1   A    14 of 14    all / all
+   etal_fam_1   B    12 of 14    0 2-6 / 1-6
+   etal_fam_1   CI   14 of 14    all / all
+   etal_fam_1   CO   12 of 14    0-2 4-6 / 0-4 6
+   etal_fam_1   S    14 of 14    all / all
    etal_mux2_1  A0   2 of 14     5 / 6
    etal_mux2_1  A1   2 of 14     2 / 2
    etal_mux2_1  S    0 of 14     none
@@ -196,7 +201,7 @@ The result is read from the database. After ``pin_access`` the script prints one
    signal pins of the LEF that differ from the metadata, a missing file            2
    ==============================================================================  ======
 
-OpenROAD stops ``pin_access`` with DRT-0073 for each pin that has no access point, so that case is read from those lines, each of which must name a placement of the row. On 2026-12-20 ``python -m etal.access`` gave an access point to all 126 pin placements of etal_fa_1 and etal_mux2_1 (14 placements of 5 and 4 signal pins) in 9 s. etal_mux2_1 S, which serves none of the 14 on-track placements above, is served in all 14 by the router. A copy of etal.lef in which that pin is a 0.100 by 0.160 um rectangle fails with 14 missing access points, a case in tests/test_template.py.
+OpenROAD stops ``pin_access`` with DRT-0073 for each pin that has no access point, so that case is read from those lines, each of which must name a placement of the row. On 2026-12-21 ``python -m etal.access`` gave an access point to all 196 pin placements of etal_fa_1, etal_fam_1 and etal_mux2_1 (14 placements of 5, 5 and 4 signal pins). etal_mux2_1 S, which serves none of the 14 on-track placements above, is served in all 14 by the router. A copy of etal.lef in which that pin is a 0.100 by 0.160 um rectangle fails with 14 missing access points, a case in tests/test_template.py.
 
 Kit findings
 ------------

@@ -60,8 +60,8 @@ The plan was reviewed in two rounds. The first round gave findings R1 to R11, th
    * - R10
      - A modified-GDI pass device with its bulk on a rail loses a threshold, so an output driven through it misses 80 % of vdd at the slow corner.
      - medium
-     - Every library output is the drain of a complementary inverter. Both cells reach full swing on their schematics at both corners.
-     - doc/circuits.rst, output levels from benches/levels.py; tests/test_levels.py runs the bench on both cells at both corners. signoff's logic and arcs checks pass on both cells at both corners in every CI run.
+     - Every library output is the drain of a complementary inverter. The three cells reach full swing on their schematics at both corners.
+     - doc/circuits.rst, output levels from benches/levels.py; tests/test_levels.py runs the bench on every cell at both corners. signoff's logic and arcs checks pass on every cell at both corners in every CI run.
    * - R11
      - Tap contacts of flipped rows sharing a rail overlap off the kit's grid and break CntB.a1, CntB.b and CntB.b2; pSD must reach 0.30 um past a PMOS gate.
      - high

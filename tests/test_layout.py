@@ -1,6 +1,7 @@
 import subprocess
 import sys
 
+import klayout.db as db
 import pytest
 
 from etal import kit
@@ -89,6 +90,7 @@ ERRORS = [
     ("rail_short", ('metal("A"',), "VSS"),
     ("device_outside", ('nmos("N1"',), "reaches outside the cell template"),
     ("wire_edge", ('metal("Y"',), "reaches outside the cell template"),
+    ("bare_strap", ('strap("N1"',), "N1 has no strap on its right: its node is shared without a contact"),
 ]
 
 
@@ -100,6 +102,43 @@ def test_recipe_error(rules, built, tmp_path, name, calls, problem):
     message = str(error.value)
     assert any(f"{path}:{line}:" in message for line in call_lines(path, calls)), message
     assert problem in message
+
+
+# shared nodes
+
+def layer(layout, spec):
+    index = layout.find_layer(*spec)
+    return db.Region(layout.top_cells()[0].begin_shapes_rec(index)).merged()
+
+
+def test_contact_free_node_has_no_contact(built):
+    recipe, gds = built[0]["etal_fam_1"]
+    layout = db.Layout()
+    layout.read(str(gds))
+    contacts = layer(layout, cell.LAYERS["cont"])
+    # y and w1 between columns at 1.07 and 1.58 um and at 7.31 and 7.82 um, in both rows
+    for x in (1325, 7565):
+        for y in (950, 2830):
+            assert contacts.interacting(db.Region(db.Box(x - 100, y - 100, x + 100, y + 100))).is_empty(), (x, y)
+
+
+@pytest.mark.parametrize("row, wide_bottom, wide_top", [("nmos", 700, 1440), ("pmos", 2060, 3180)])
+def test_wider_device_steps_back_from_the_narrower_gate(rules, built, tmp_path, row, wide_bottom, wide_top):
+    build_case("step_share", rules, built[1], tmp_path)
+    layout = db.Layout()
+    layout.read(str(tmp_path / "step_share.gds"))
+    activ = layer(layout, cell.LAYERS["activ"])
+    contacts = layer(layout, cell.LAYERS["cont"])
+    band = db.Box(0, wide_bottom, 2400, wide_top)
+    island = activ & db.Region(band)
+    # the narrower gate's right edge is at 560 + 65; the wider diffusion outside the narrower one keeps 70 from it
+    narrow = (740, 1160) if row == "nmos" else (2620, 3040)
+    outside = island - db.Region(db.Box(0, narrow[0], 2400, narrow[1]))
+    assert outside.bbox().left == 625 + 70
+    # the shared node at x = 815 holds the narrower device's one contact and nothing above or below it
+    node = contacts.interacting(db.Region(db.Box(735, wide_bottom, 895, wide_top)))
+    assert node.count() == 1
+    assert narrow[0] < node.bbox().bottom and node.bbox().top < narrow[1]
 
 
 # command line

@@ -553,9 +553,15 @@ def run_gate(*arguments):
 
 
 def test_gate_serves_every_etal_pin(tmp_path):
+    cells = sorted(kit.PROJECT.glob("cells/*/*.toml"))
+    signal = 0
+    for path in cells:
+        with open(path, "rb") as stream:
+            signal += sum(kind in ("input", "output") for kind in tomllib.load(stream)["pins"].values())
     result = run_gate("--log", tmp_path / "access.log")
     assert result.returncode == 0, result.stdout + result.stderr
-    assert result.stdout.splitlines()[-1] == "access: 2 cells, 126 of 126 pin placements with an access point"
+    assert result.stdout.splitlines()[-1] == (f"access: {len(cells)} cells, {14 * signal} of {14 * signal} "
+                                              "pin placements with an access point")
 
 
 def test_gate_fails_on_a_pin_without_access(tmp_path):

@@ -26,6 +26,30 @@ module etal_fa_1 (A, B, CI, CO, S);
   endspecify
 endmodule
 
+module etal_fam_1 (A, B, CI, CO, S);
+  input A;
+  input B;
+  input CI;
+  output CO;
+  output S;
+  assign S = A^B^CI;
+  assign CO = (A&B)|(A&CI)|(B&CI);
+  specify
+    (A +=> CO) = (0.225147, 0.321771);
+    (B +=> CO) = (0.224014, 0.320898);
+    (CI +=> CO) = (0.213339, 0.298007);
+    if ((~B&~CI)|(B&CI)) (A +=> S) = (0.235374, 0.368038);
+    if ((~B&CI)|(B&~CI)) (A -=> S) = (0.403386, 0.368005);
+    if ((~A&~CI)|(A&CI)) (B +=> S) = (0.243113, 0.360699);
+    if ((~A&CI)|(A&~CI)) (B -=> S) = (0.402567, 0.372222);
+    if ((~A&~B)|(A&B)) (CI +=> S) = (0.23826, 0.359006);
+    if ((~A&B)|(A&~B)) (CI -=> S) = (0.374944, 0.348645);
+    ifnone (A => S) = (0.403386, 0.368038);
+    ifnone (B => S) = (0.402567, 0.372222);
+    ifnone (CI => S) = (0.374944, 0.359006);
+  endspecify
+endmodule
+
 module etal_mux2_1 (A0, A1, S, X);
   input A0;
   input A1;

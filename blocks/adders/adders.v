@@ -1,4 +1,4 @@
-module adders (clk, rst_n, a, b, ci, sel, s, co, x);
+module adders (clk, rst_n, a, b, ci, sel, s, co, x, m, mco);
   input clk;
   input rst_n;
   input [7:0] a;
@@ -8,6 +8,8 @@ module adders (clk, rst_n, a, b, ci, sel, s, co, x);
   output [7:0] s;
   output co;
   output x;
+  output [7:0] m;
+  output mco;
 
   wire [7:0] a_q;
   wire [7:0] b_q;
@@ -15,6 +17,8 @@ module adders (clk, rst_n, a, b, ci, sel, s, co, x);
   wire sel_q;
   wire [7:0] sum;
   wire [8:0] carry;
+  wire [7:0] mirror;
+  wire [8:0] mirror_carry;
   wire pick;
 
   // input registers
@@ -36,6 +40,15 @@ module adders (clk, rst_n, a, b, ci, sel, s, co, x);
     end
   endgenerate
 
+  // the same sum from an 8-bit ripple chain of mirror adders
+  assign mirror_carry[0] = ci_q;
+  generate
+    for (index = 0; index < 8; index = index + 1) begin : mirror_ripple
+      etal_fam_1 fam (.A(a_q[index]), .B(b_q[index]), .CI(mirror_carry[index]), .S(mirror[index]),
+                      .CO(mirror_carry[index + 1]));
+    end
+  endgenerate
+
   // select between the top sum bit and the carry out
   etal_mux2_1 select (.A0(sum[7]), .A1(carry[8]), .S(sel_q), .X(pick));
 
@@ -45,6 +58,12 @@ module adders (clk, rst_n, a, b, ci, sel, s, co, x);
       sg13g2_dfrbpq_1 s_reg (.D(sum[index]), .CLK(clk), .RESET_B(rst_n), .Q(s[index]));
     end
   endgenerate
+  generate
+    for (index = 0; index < 8; index = index + 1) begin : mirror_reg
+      sg13g2_dfrbpq_1 m_reg (.D(mirror[index]), .CLK(clk), .RESET_B(rst_n), .Q(m[index]));
+    end
+  endgenerate
   sg13g2_dfrbpq_1 co_reg (.D(carry[8]), .CLK(clk), .RESET_B(rst_n), .Q(co));
+  sg13g2_dfrbpq_1 mco_reg (.D(mirror_carry[8]), .CLK(clk), .RESET_B(rst_n), .Q(mco));
   sg13g2_dfrbpq_1 x_reg (.D(pick), .CLK(clk), .RESET_B(rst_n), .Q(x));
 endmodule

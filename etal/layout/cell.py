@@ -35,6 +35,8 @@ CONTACT_PAD = (260, 160)
 POLY_WIDTH = 130
 METAL_WIDTH = 160
 SHARE_PITCH = 510
+# a wider device's diffusion keeps this far from the gate of a narrower one it shares with (Gat.d)
+POLY_ACTIV_SPACE = 70
 
 
 class RecipeError(Exception):
@@ -61,6 +63,8 @@ class Device:
     straps: tuple = ()
     gate: db.Box = None
     activ: db.Box = None
+    # why a side has no strap of its own, when it has none
+    bare: dict = field(default_factory=dict)
 
 
 class Recipe:
@@ -204,9 +208,11 @@ class Recipe:
             self.fail(line, f"strap side must be left or right, not {side!r}")
         self.deferred.append(("strap", dev, (side, to), line))
 
-    def do_share(self, left, right):
+    def do_share(self, left, right, contact=True):
         line = self.caller_line()
-        self.shared.append((self.device(left, line), self.device(right, line), line))
+        if not isinstance(contact, bool):
+            self.fail(line, f"contact must be True or False, not {contact!r}")
+        self.shared.append((self.device(left, line), self.device(right, line), contact, line))
 
     def do_pin(self, net, x, y):
         line = self.caller_line()
@@ -278,16 +284,53 @@ def place(recipe, geometry):
         if len(straps) != 2:
             raise RecipeError(f"{recipe.where(dev.line)}: device {dev.name} has {len(straps)} diffusion straps")
         dev.straps = tuple(polygon.bbox() for polygon in straps)
+
+
+def drop_side(dev, side, reason):
+    """Takes the contacts and strap off one side of a device."""
+    index = 0 if side == "left" else 1
+    strap = db.Region(dev.straps[index])
+    dev.shapes["cont"] = dev.shapes["cont"] - dev.shapes["cont"].interacting(strap)
+    dev.shapes["metal1"] = dev.shapes["metal1"] - strap
+    dev.straps = tuple(None if at == index else box for at, box in enumerate(dev.straps))
+    dev.bare[side] = reason
+
+
+def join_shared(recipe):
+    """Contact-free nodes lose both straps. Where the widths differ, the node is contacted by the narrower
+    device, and the wider one's diffusion is cut back from the narrower gate outside the narrower diffusion."""
+    for left, right, contact, line in recipe.shared:
+        if not contact:
+            for dev, side in ((left, "right"), (right, "left")):
+                drop_side(dev, side, "its node is shared without a contact")
+            continue
+        if left.width == right.width:
+            continue
+        wide, narrow = (left, right) if left.width > right.width else (right, left)
+        side = "right" if wide is left else "left"
+        drop_side(wide, side, f"its node is contacted by {narrow.name}")
+        gate = narrow.gate
+        if wide is left:
+            cut = db.Box(gate.left - POLY_ACTIV_SPACE, wide.activ.bottom, wide.activ.right, wide.activ.top)
+        else:
+            cut = db.Box(wide.activ.left, wide.activ.bottom, gate.right + POLY_ACTIV_SPACE, wide.activ.top)
+        keep = db.Region(db.Box(cut.left, narrow.activ.bottom, cut.right, narrow.activ.top))
+        wide.shapes["activ"] = wide.shapes["activ"] - (db.Region(cut) - keep)
+
+
+def add_devices(recipe):
+    for dev in recipe.devices.values():
         left, gate, right = dev.nets
-        recipe.add("metal1", left, db.Region(dev.straps[0]), dev.line)
-        recipe.add("metal1", right, db.Region(dev.straps[1]), dev.line)
+        for net, strap in ((left, dev.straps[0]), (right, dev.straps[1])):
+            if strap is not None:
+                recipe.add("metal1", net, db.Region(strap), dev.line)
         recipe.add("gatpoly", gate, dev.shapes["gatpoly"], dev.line)
         recipe.add("cont", "", dev.shapes["cont"], dev.line)
         recipe.add("activ", dev.name, dev.shapes["activ"], dev.line)
 
 
 def check_sharing(recipe):
-    for left, right, line in recipe.shared:
+    for left, right, _, line in recipe.shared:
         if left.model != right.model:
             recipe.fail(line, f"{left.name} and {right.name} are in different rows")
         if right.x - left.x != SHARE_PITCH:
@@ -296,7 +339,7 @@ def check_sharing(recipe):
         if left.nets[2] != right.nets[0]:
             recipe.fail(line, f"{left.name} right net {left.nets[2]} differs from "
                               f"{right.name} left net {right.nets[0]}")
-    pairs = {(left.name, right.name) for left, right, _ in recipe.shared}
+    pairs = {(left.name, right.name) for left, right, _, _ in recipe.shared}
     rows = {}
     for dev in recipe.devices.values():
         rows.setdefault(dev.model, []).append(dev)
@@ -336,6 +379,8 @@ def resolve(recipe):
             side, to = arg
             strap = dev.straps[0 if side == "left" else 1]
             net = dev.nets[0 if side == "left" else 2]
+            if strap is None:
+                recipe.fail(line, f"{dev.name} has no strap on its {side}: {dev.bare[side]}")
             if to == "rail":
                 rail = "VSS" if dev.model == "nmos" else "VDD"
                 if net != rail:
@@ -465,6 +510,8 @@ def write(layout, path):
 def build(recipe, geometry, out):
     place(recipe, geometry)
     check_sharing(recipe)
+    join_shared(recipe)
+    add_devices(recipe)
     resolve(recipe)
     add_rails(recipe)
     check_template(recipe)

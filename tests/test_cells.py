@@ -1,0 +1,37 @@
+from collections import Counter
+
+import pytest
+
+from etal import kit
+from etal.layout import cell
+
+CELLS = [path.stem for path in cell.recipes()]
+MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
+
+
+def schematic_devices(name):
+    found = []
+    for line in (kit.PROJECT / "cells" / name / f"{name}.spice").read_text().splitlines():
+        words = line.split()
+        if words and words[0][0] in "Xx" and len(words) > 5:
+            width = next(word for word in words if word.startswith("w="))
+            found.append((MODELS[words[5]], round(float(width[2:].rstrip("u")) * 1000)))
+    return found
+
+
+@pytest.fixture(scope="module")
+def rules():
+    return cell.load_rules(kit.PROJECT / "tech/sg13g2_rules.toml")
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_schematic_devices_are_the_recipe_devices(rules, name):
+    recipe = cell.read_recipe(kit.PROJECT / "cells" / name / f"{name}.py", rules)
+    drawn = Counter((dev.model, dev.width) for dev in recipe.devices.values())
+    assert Counter(schematic_devices(name)) == drawn
+
+
+def test_mirror_adder_has_28_devices():
+    devices = schematic_devices("etal_fam_1")
+    assert len(devices) == 28
+    assert Counter(model for model, _ in devices) == {"nmos": 14, "pmos": 14}

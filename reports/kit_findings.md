@@ -26,6 +26,11 @@ A pin counts a placement when a single-cut DEFAULT Via1 of the technology LEF (M
 | etal_fa_1 | CI | 2 of 14 (R0 at offset 5, MY at offset 5) |
 | etal_fa_1 | CO | 2 of 14 (R0 at offset 2, MY at offset 1) |
 | etal_fa_1 | S | 2 of 14 (R0 at offset 3, MY at offset 0) |
+| etal_fam_1 | A | 14 of 14 (R0 at offset 0 1 2 3 4 5 6, MY at offset 0 1 2 3 4 5 6) |
+| etal_fam_1 | B | 12 of 14 (R0 at offset 0 2 3 4 5 6, MY at offset 1 2 3 4 5 6) |
+| etal_fam_1 | CI | 14 of 14 (R0 at offset 0 1 2 3 4 5 6, MY at offset 0 1 2 3 4 5 6) |
+| etal_fam_1 | CO | 12 of 14 (R0 at offset 0 1 2 4 5 6, MY at offset 0 1 2 3 4 6) |
+| etal_fam_1 | S | 14 of 14 (R0 at offset 0 1 2 3 4 5 6, MY at offset 0 1 2 3 4 5 6) |
 | etal_mux2_1 | A0 | 2 of 14 (R0 at offset 5, MY at offset 6) |
 | etal_mux2_1 | A1 | 2 of 14 (R0 at offset 2, MY at offset 2) |
 | etal_mux2_1 | S | 0 of 14 (R0 none, MY none) |
