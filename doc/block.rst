@@ -18,17 +18,17 @@ The flow reads the project's LEF, typical Liberty and GDS from build/ as additio
    seed               OR_SEED = 1
    =================  ==========================================
 
-.. table:: Figures of the routed block, from ``make block`` run on 2026-12-21 (8 cores, 1 min 8 s)
+.. table:: Figures of the routed block, from ``make block`` run by ``make views`` on 2026-12-21 (8 cores)
 
    ======================  ===========  ==================================================
    figure                  value        second measure
    ======================  ===========  ==================================================
    placed cells            109          109 instances in 6_final.v
-   cell area               2943.0 um²   2943.0 um², the LEF areas of the cells of 6_final.v
+   cell area               2855.9 um²   2855.9 um², the LEF areas of the cells of 6_final.v
    core area               11583.1 um²  the configured 110 x 110 um core less row rounding
-   routed wire length      3406 um      3522 um, Metal2 to Metal4 area of 6_final.gds over the 0.2 um wire width
+   routed wire length      3396 um      3517 um, Metal2 to Metal4 area of 6_final.gds over the 0.2 um wire width
    ======================  ===========  ==================================================
 
 The cell area leaves out the fill cells. The second measure of the wire length leaves out Metal1, which also holds the rails and the cells' own wiring, and Metal5, which holds the power grid, so it is only an estimate. tests/test_block.py holds it within 30 % of the router's figure and the cell area within 1 %.
 
-signoff's routed check on 6_final.odb and 6_final.gds passed on the same build: all three cells are used as now drawn, LVS matches 1808 devices and KLayout's DRC finds no violation. The flow's final report gives a worst setup slack of 0.73 ns at the 3.0 ns clock.
+The flow's final report gives a worst setup slack of 0.72 ns at the 3.0 ns clock. With the cells before the dense redraw (etal_fa_1 in 25 sites, etal_mux2_1 in 10) the same block had a cell area of 2943.0 um², so the block's cell area fell by 87.1 um². The etal cells shrank by 88.9 um² (eight etal_fa_1 by 10.89 um² each and one etal_mux2_1 by 1.81 um²), and the kit cells that the flow placed grew by 1.8 um². signoff's routed check on the block's 6_final.odb and 6_final.gds passes in the CI run of doc/budget.rst.

@@ -100,15 +100,15 @@ where R is the output resistance and the floor the settling time of the cell at 
    ===========  ===============  =======  ========
    cell         corner           R        floor
    ===========  ===============  =======  ========
-   etal_mux2_1  typ_1p20V_25C    2.90 kΩ  0.207 ns
-   etal_mux2_1  slow_1p08V_125C  4.49 kΩ  0.346 ns
-   etal_fa_1    typ_1p20V_25C    2.91 kΩ  0.559 ns
-   etal_fa_1    slow_1p08V_125C  4.50 kΩ  0.936 ns
-   etal_fam_1   typ_1p20V_25C    2.91 kΩ  0.673 ns
-   etal_fam_1   slow_1p08V_125C  4.50 kΩ  1.100 ns
+   etal_mux2_1  typ_1p20V_25C    2.91 kΩ  0.284 ns
+   etal_mux2_1  slow_1p08V_125C  4.50 kΩ  0.471 ns
+   etal_fa_1    typ_1p20V_25C    2.91 kΩ  0.603 ns
+   etal_fa_1    slow_1p08V_125C  4.50 kΩ  1.010 ns
+   etal_fam_1   typ_1p20V_25C    2.91 kΩ  0.683 ns
+   etal_fam_1   slow_1p08V_125C  4.50 kΩ  1.120 ns
    ===========  ===============  =======  ========
 
-An output driven by a single pole settles from 50 % to within 2 % of its rail in ln 25 = 3.2 time constants, and the probe shows 3.1 for etal_mux2_1 and etal_fa_1 at the slow corner. Four time constants and a floor of twice the probe's settling leave at least 115 ps between the settling of any output and its stop over every point of the three cells at both corners. Each run's summary line gives this margin.
+An output driven by a single pole settles from 50 % to within 2 % of its rail in ln 25 = 3.2 time constants, and the probe showed 3.1 for etal_mux2_1 and etal_fa_1 at the slow corner. Four time constants and a floor of twice the probe's settling leave at least 154 ps between the settling of any output and its stop over every point of the three cells at both corners. Each run's summary line gives this margin.
 
 .. table:: ngspice settings
 
@@ -134,7 +134,7 @@ The supply energy of a point is vdd times the charge delivered by the VDD source
 
 Pin capacitance is the charge delivered by the input source over the run, less its standing current, divided by vdd. It is taken at an input transition of 0.0966 ns into the lightest load. rise_capacitance is the largest over every side state of the input's rising edge and fall_capacitance the largest over those of its falling edge, and capacitance is the larger of the two. For a diffusion input this includes the internal node that the input charges through its pass gate.
 
-Leakage is taken at the DC operating point of every input vector, as vdd times the current of the VDD source. Each vector gets a leakage_power group with its ``when``, and cell_leakage_power is their mean. Current that a diffusion input sources into the cell is drawn from the gate driving it and is not in these figures. In etal_mux2_1 at A0=1 A1=0 S=0 (typ_1p20V_25C), VDD gives 100.5 pW and all sources together 177.3 pW.
+Leakage is taken at the DC operating point of every input vector, as vdd times the current of the VDD source. Each vector gets a leakage_power group with its ``when``, and cell_leakage_power is their mean. Current that a diffusion input sources into the cell is drawn from the gate driving it and is not in these figures. In etal_mux2_1 at A0=1 A1=0 S=0 (typ_1p20V_25C), VDD gives 76.3 pW and all sources together 125.8 pW.
 
 Hand calculations
 -----------------
@@ -148,53 +148,55 @@ With every input low, the supply current is the drain current of the off devices
    ==============================================  ===========
    item                                            current
    ==============================================  ===========
-   off drain current, XN1 (x8)                     9.64 pA
-   off drain current, XN4 (x4)                     9.64 pA
-   off drain current, XP5 (x5)                     45.65 pA
-   gate current, XP1 (x6)                          9.70 pA
-   gate current, XP4 (x1)                          9.70 pA
-   gate current, XN2 (x2)                          11.61 pA
-   gate current, XN5 (x7)                          19.78 pA
-   estimate                                        115.7 pA
-   Liberty, 140.08 pW / 1.2 V                      116.7 pA
+   off drain current, XN1 (x7)                     7.70 pA
+   off drain current, XN4 (x5)                     7.70 pA
+   off drain current, XP5 (x9)                     45.65 pA
+   gate current, XP1 (x8)                          4.72 pA
+   gate current, XP4 (x6)                          4.72 pA
+   gate current, XN2 (x1)                          8.94 pA
+   gate current, XN5 (x0)                          19.78 pA
+   estimate                                        99.2 pA
+   Liberty, 119.73 pW / 1.2 V                      99.8 pA
    ==============================================  ===========
 
-The Liberty figure is 0.9 % above the estimate. Gate tunnelling carries 44 % of this state's leakage, so a sum of the off devices' drain currents alone (64.9 pA) falls 44 % short.
+The Liberty figure is 0.6 % above the estimate. Gate tunnelling carries 38 % of this state's leakage, so a sum of the off devices' drain currents alone (61.1 pA) falls 39 % short. A device counts as off with the supply across it when either of its source and drain is on a rail, whichever the extraction names the source.
 
-The capacitance of S, which reaches only gates, is estimated as the gate capacitance of the four devices it drives plus the wiring capacitance on S in the extracted netlist. The gate figures are the PSP103 model's own at the operating point with every input low: the intrinsic oxide capacitance W·L·Cox over the effective channel length (lp_cox) and the source and drain overlaps (cgsol, cgdol). The effective length is far below the drawn 0.13 µm. With the drawn W·L and Cox from TOXO (15.4 fF/µm² NMOS, 17.5 fF/µm² PMOS) plus the same overlaps and wiring, the estimate is 8.54 fF, and the Liberty figure lies 42 % below it.
+The capacitance of S, which reaches only gates, is estimated as the gate capacitance of the four devices it drives plus the wiring capacitance on S in the extracted netlist. The gate figures are the PSP103 model's own at the operating point with every input low: the intrinsic oxide capacitance W·L·Cox over the effective channel length (lp_cox) and the source and drain overlaps (cgsol, cgdol). The effective length is far below the drawn 0.13 µm. With the drawn W·L and Cox from TOXO (15.4 fF/µm² NMOS, 17.5 fF/µm² PMOS) plus the same overlaps and wiring, the estimate is 6.01 fF, and the Liberty figure lies 38 % below it.
 
 .. table:: Capacitance of S, typ_1p20V_25C
 
    ==================================  =========  ========  ========
    device                              lp_cox     cgsol     cgdol
    ==================================  =========  ========  ========
-   XN1 (x8), W 0.50 µm                 0.294 fF   0.241 fF  0.213 fF
-   XP1 (x6), W 0.75 µm                 0.320 fF   0.283 fF  0.283 fF
-   XP2 (x9), W 0.75 µm                 0.320 fF   0.260 fF  0.260 fF
-   XN3 (x3), W 0.50 µm                 0.294 fF   0.241 fF  0.241 fF
+   XN1 (x7), W 0.42 µm                 0.248 fF   0.203 fF  0.179 fF
+   XP1 (x8), W 0.42 µm                 0.177 fF   0.157 fF  0.157 fF
+   XP2 (x2), W 0.42 µm                 0.177 fF   0.145 fF  0.145 fF
+   XN3 (x3), W 0.42 µm                 0.248 fF   0.203 fF  0.203 fF
    ==================================  =========  ========  ========
 
-The gates give 3.25 fF and the wiring on S 1.09 fF, an estimate of 4.35 fF. The Liberty capacitance of S is 4.94 fF, 14 % above it, which is the largest over the side states (A0=1 A1=0). Over the other side states S draws 3.51 fF (A0=0 A1=1) and 4.21 to 4.24 fF (A0 = A1, where X stands), so every side state lies within 20 % of the estimate.
+The gates give 2.24 fF and the wiring on S 1.02 fF, an estimate of 3.26 fF. The Liberty capacitance of S is 3.75 fF, 15 % above it, which is the largest over the side states (A0=1 A1=0). Over the other side states S draws 2.82 fF (A0=0 A1=1) and 3.27 to 3.30 fF (A0 = A1, where X stands), so every side state lies within 16 % of the estimate.
+
+The figures of this section are from the cell as redrawn on 2026-12-21 (``signoff extract`` and the tests' own operating points).
 
 Run time
 --------
 
-The figures below are from ``$PYTHON_EXE -m etal.characterise``, run on 2026-12-21 on 8 workers over the three cells, after ``signoff extract signoff/etal.toml etal_fa_1 etal_fam_1 etal_mux2_1``. For its first 5 s the level bench ran beside it.
+The figures below are from ``$PYTHON_EXE -m etal.characterise``, run by ``make views`` on 2026-12-21 on 8 workers over the three cells as redrawn with 0.42 µm internal devices. For its first 15 s the level and ripple benches ran beside it.
 
 .. table:: Run time
 
    ===========  ===============  ====  =============
    cell         corner           runs  core-minutes
    ===========  ===============  ====  =============
-   etal_mux2_1  typ_1p20V_25C    26    0.57
-   etal_mux2_1  slow_1p08V_125C  26    0.58
-   etal_fa_1    typ_1p20V_25C    26    2.40
-   etal_fa_1    slow_1p08V_125C  26    2.66
-   etal_fam_1   typ_1p20V_25C    26    3.39
-   etal_fam_1   slow_1p08V_125C  26    3.27
-   all          both             156   12.88
+   etal_mux2_1  typ_1p20V_25C    26    0.48
+   etal_mux2_1  slow_1p08V_125C  26    0.54
+   etal_fa_1    typ_1p20V_25C    26    1.99
+   etal_fa_1    slow_1p08V_125C  26    2.21
+   etal_fam_1   typ_1p20V_25C    26    2.77
+   etal_fam_1   slow_1p08V_125C  26    3.00
+   all          both             156   10.99
    ===========  ===============  ====  =============
 
-The run took 103 s of wall-clock time. The runs of a cell include its probe and its leakage run. The same command over etal_mux2_1 and etal_fa_1 alone, with nothing else running, took 5.80 core-minutes. With a fixed stop of the ramp plus 2 ns plus five times 12 kΩ times the load, ``alterparam`` and ``reset`` between points and a flat 10 ps step, those two cells took 31.6 core-minutes on 2026-12-20. Three changes give the difference. ``reset`` read the models again at every point, about 45 ms each, and ``alter`` does not. The stop from the cell's own resistance (2.9 to 4.5 kΩ, against the fixed 12 kΩ) and floor cuts the simulated time of a 49-point run from 457 ns to about 180 ns. The longer step of the slow edges saves a third of what remains. With the flat 10 ps step the two cells took 9.3 core-minutes and every delay and slew table was the same as the fixed-stop run's to the last printed digit. With the longer step the largest change of any delay or slew entry is 0.6 %, well within the 5 % or 2 ps of signoff's arcs check, and the energies change by up to 3.6 % of their value (0.2 fJ).
+The run took 89 s of wall-clock time. The runs of a cell include its probe and its leakage run. Before the redraw, the same command over etal_mux2_1 and etal_fa_1 alone, with nothing else running, took 5.80 core-minutes. With a fixed stop of the ramp plus 2 ns plus five times 12 kΩ times the load, ``alterparam`` and ``reset`` between points and a flat 10 ps step, those two cells took 31.6 core-minutes on 2026-12-20. Three changes give the difference. ``reset`` read the models again at every point, about 45 ms each, and ``alter`` does not. The stop from the cell's own resistance (2.9 to 4.5 kΩ, against the fixed 12 kΩ) and floor cuts the simulated time of a 49-point run from 457 ns to about 180 ns. The longer step of the slow edges saves a third of what remains. With the flat 10 ps step the two cells took 9.3 core-minutes and every delay and slew table was the same as the fixed-stop run's to the last printed digit. With the longer step the largest change of any delay or slew entry is 0.6 %, well within the 5 % or 2 ps of signoff's arcs check, and the energies change by up to 3.6 % of their value (0.2 fJ).
 
 ``signoff run signoff/etal.toml`` reads both libraries in its two corners. Its liberty, arcs and logic checks pass for the three cells at both corners in the CI run of doc/budget.rst.

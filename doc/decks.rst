@@ -70,13 +70,16 @@ The values are those of the committed table and are read from the table at run t
      - The lowest edge of the pSD that overlaps NWell is at 1.760 um.
      - left end of the lowest edge
    * - pin.metal1
-     - Every signal pin has a label 8/25 inside a pin shape 8/2 that lies wholly on Metal1 8/0. A label on the edge of its shape counts as inside.
+     - Every signal pin has a label 8/25 inside a pin shape 8/2 that lies wholly on Metal1 8/0, and every label of a signal pin lies on a pin shape. A label on the edge of its shape counts as inside. Each signal label off every pin shape is a finding of its own.
      - the label, or the boundary's origin when there is no label
+   * - pin.shared
+     - No two labels 8/25 of different names lie on one pin shape, the rails' VSS and VDD included. Pin shapes that overlap or share an edge are one shape, and so are pin shapes on one connected piece of Metal1 8/0.
+     - the lowest-left of the labels, one finding per shape
    * - upper.layers
      - No shape on any datatype of Via1, Metal2, Via2, Metal3, Via3, Metal4, Via4, Metal5, TopVia1, TopMetal1, TopVia2 or TopMetal2 (layers 19, 10, 29, 30, 49, 50, 66, 67, 125, 126, 133 and 134 of the kit's sg13g2.lyp).
      - lower-left corner of the layer's shapes, one finding per layer and datatype
 
-Signal pins are the input, output and inout pins of cells/NAME/NAME.toml, or the pins of the LEF macro whose USE is neither POWER nor GROUND. A cell that is off the site grid is reported by site.origin when its boundary is moved and by site.width when it is stretched, never by both, and the other rules see the same cell in its own frame.
+Signal pins are the input, output and inout pins of cells/NAME/NAME.toml, or the pins of the LEF macro whose USE is neither POWER nor GROUND. A signal label that lies on no pin shape is reported by pin.metal1 alone, and pin.shared judges only the labels that lie on a pin shape. Two pieces of Metal1 or two pin shapes that meet only at a corner are apart for pin.shared. Note that the extraction of the bulk and diffusion-input decks joins them, as KLayout's LayoutToNetlist does. A cell that is off the site grid is reported by site.origin when its boundary is moved and by site.width when it is stretched, never by both, and the other rules see the same cell in its own frame.
 
 Output
 ~~~~~~
@@ -107,7 +110,7 @@ On a single cell or a file of etal cells every rule applies and the exit code ga
 Broken copies and clean cells
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-tests/cases/template/make_copies.py writes the broken copies from build/gds/etal_mux2_1.gds and the blank cells from the rule table alone, under build/template/NAME/. A blank cell has the boundary, both rails with pins and labels, tap Activ, tap contacts on the grid, NWell and pSD, and no device. With ``--out`` the script writes one copy to a given path, which the faults use to replace build/gds/etal_mux2_1.gds.
+tests/cases/template/make_copies.py writes the broken copies from build/gds/etal_mux2_1.gds and the blank cells from the rule table alone, under build/template/NAME/. A blank cell has the boundary, both rails with pins and labels, tap Activ, tap contacts on the grid, NWell and pSD, and no device. label_shared moves A1's label to the centre of the bounding box of the pin shape under A0's label, which the script reads from the layout. For a pin shape that does not hold that centre it takes the centre of the shape's lowest-left rectangle instead. A1's own pin shape is then left without a label, which no rule reports, and A1's label still lies on a pin shape over Metal1, so pin.metal1 is satisfied. With ``--out`` the script writes one copy to a given path, which the faults use to replace build/gds/etal_mux2_1.gds.
 
 .. list-table::
    :header-rows: 1
@@ -125,11 +128,14 @@ tests/cases/template/make_copies.py writes the broken copies from build/gds/etal
    * - nwell_5nm
      - the left NWell edge moved 0.005 um inward
      - ``etal_mux2_1 profile.nwell at (0.000, 1.750) um: measured left [1.750, 4.170] reaching 0.235 um, expected [1.750, 4.170] reaching 0.240 um``
+   * - label_shared
+     - A1's label moved from (2.415, 1.770) um to (1.430, 1.890) um, the centre of the bounding box of A0's pin shape
+     - ``etal_mux2_1 pin.shared at (1.430, 1.770) um: measured labels A0 and A1 on one pin shape 8/2 over (1.265, 0.810; 1.595, 2.970) um, expected one label name per pin shape and its Metal1``
    * - blank_9, blank_18, blank_19
      - blank cells of 9, 18 and 19 sites
      - no finding
 
-tests/test_template.py runs the script and the deck on each copy and asserts the whole finding line, so the rule, the place and the values. It also holds a case just past each limit (a height of 3.785 and 3.775 um, a width 5 nm over and under 9 sites, a tap contact 5 nm either way, a rail pin shape 5 nm short, a missing label, Metal1 5 nm past a side, tap Activ and pSD 5 nm short, NWell and PMOS pSD 5 nm low, a label 5 nm off its pin shape, a pin shape 5 nm past its Metal1, one shape on Metal2 or Via1), the lowest edge in both orders of two unequal edges and of two equal ones, and every case that must exit 2.
+tests/test_template.py runs the script and the deck on each copy and asserts the whole finding line, so the rule, the place and the values. It also holds a case just past each limit (a height of 3.785 and 3.775 um, a width 5 nm over and under 9 sites, a tap contact 5 nm either way, a rail pin shape 5 nm short, a missing label, Metal1 5 nm past a side, tap Activ and pSD 5 nm short, NWell and PMOS pSD 5 nm low, a label 5 nm off its pin shape, alone or beside a second label of its pin, a pin shape 5 nm past its Metal1, one shape on Metal2 or Via1). For pin.shared, two pins A and B in a blank cell are clean when their pin shapes and Metal1 are 5 nm apart or meet only at a corner, and are a finding when the shapes share an edge or when Metal1 joins them. A second A label on A's pin shape is clean, and a VDD label on A's pin shape or an A label on the VSS rail is a finding. The tests also hold the lowest edge in both orders of two unequal edges and of two equal ones, the place of pin.shared in both orders of two labels, a cell without pin shapes or without labels, which pin.metal1 reports, and every case that must exit 2, the script's label_shared on a missing cell or on one without an A0 label included.
 
 Metal2 track access
 -------------------
@@ -143,21 +149,23 @@ The two orientations are R0 and MY. A row flipped in y (MX, FS in DEF) leaves ev
    ===========  ===  ==========  ================
    cell         pin  placements  offsets R0 / MY
    ===========  ===  ==========  ================
-   etal_fa_1    A    2 of 14     4 / 6
-   etal_fa_1    B    2 of 14     0 / 3
-   etal_fa_1    CI   2 of 14     5 / 5
-   etal_fa_1    CO   2 of 14     2 / 1
-   etal_fa_1    S    2 of 14     3 / 0
+   etal_fa_1    A    14 of 14    all / all
+   etal_fa_1    B    12 of 14    0-5 / 0-2 4-6
+   etal_fa_1    CI   14 of 14    all / all
+   etal_fa_1    CO   14 of 14    all / all
+   etal_fa_1    S    14 of 14    all / all
    etal_fam_1   A    14 of 14    all / all
    etal_fam_1   B    12 of 14    0 2-6 / 1-6
    etal_fam_1   CI   14 of 14    all / all
    etal_fam_1   CO   12 of 14    0-2 4-6 / 0-4 6
    etal_fam_1   S    14 of 14    all / all
-   etal_mux2_1  A0   2 of 14     5 / 6
-   etal_mux2_1  A1   2 of 14     2 / 2
-   etal_mux2_1  S    0 of 14     none
-   etal_mux2_1  X    2 of 14     3 / 1
+   etal_mux2_1  A0   4 of 14     4 5 / 0 1
+   etal_mux2_1  A1   6 of 14     1-3 / 2-4
+   etal_mux2_1  S    6 of 14     0 1 6 / 4-6
+   etal_mux2_1  X    14 of 14    all / all
    ===========  ===  ==========  ================
+
+Every etal signal pin serves at least 4 of the 14 placements, and the median of the 14 etal signal pins is 14, against 6 for the kit's signal pins (2026-12-21, after the dense redraw). The lowest is etal_mux2_1 A0, a 0.33 um wide plate between the SN and M columns.
 
 .. table:: Kit cells, ``python -m etal.decks template $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds --library --access``
 
@@ -201,12 +209,12 @@ The result is read from the database. After ``pin_access`` the script prints one
    signal pins of the LEF that differ from the metadata, a missing file            2
    ==============================================================================  ======
 
-OpenROAD stops ``pin_access`` with DRT-0073 for each pin that has no access point, so that case is read from those lines, each of which must name a placement of the row. On 2026-12-21 ``python -m etal.access`` gave an access point to all 196 pin placements of etal_fa_1, etal_fam_1 and etal_mux2_1 (14 placements of 5, 5 and 4 signal pins). etal_mux2_1 S, which serves none of the 14 on-track placements above, is served in all 14 by the router. A copy of etal.lef in which that pin is a 0.100 by 0.160 um rectangle fails with 14 missing access points, a case in tests/test_template.py.
+OpenROAD stops ``pin_access`` with DRT-0073 for each pin that has no access point, so that case is read from those lines, each of which must name a placement of the row. On 2026-12-21 ``python -m etal.access`` gave an access point to all 196 pin placements of etal_fa_1, etal_fam_1 and etal_mux2_1 (14 placements of 5, 5 and 4 signal pins). A copy of etal.lef in which the S pin of etal_mux2_1 is a 0.100 by 0.160 um rectangle fails with 14 missing access points, a case in tests/test_template.py.
 
 Kit findings
 ------------
 
-On 2026-12-20 ``python -m etal.decks template $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds --library`` judged the 84 kit cells in 0.8 to 0.9 s wall time in three runs (1.0 s with ``--access``), on one core of an 8-core AMD EPYC machine. It reported 55 findings in 28 cells. ``python -m etal.decks.report`` writes the list to reports/kit_findings.md.
+On 2026-12-21 ``python -m etal.decks template $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds --library`` judged the 84 kit cells in 0.6 s wall time in each of three runs (0.6 to 0.7 s with ``--access``), on one core of an 8-core AMD EPYC machine at a load average of 8. It reported 55 findings in 28 cells. ``python -m etal.decks.report`` writes the list to reports/kit_findings.md.
 
 .. table:: Kit findings by rule
 
@@ -221,8 +229,11 @@ On 2026-12-20 ``python -m etal.decks template $PDK_ROOT/ihp-sg13g2/libs.ref/sg13
                                     sdfrbp_2, sdfrbpq_1, sdfrbpq_2, slgcp_1
    interior.psd_bottom    12        the same twelve cells
    pin.metal1             1         sdfbbp_1 (D is on Metal2)
+   pin.shared             0         none
    upper.layers           4         sdfbbp_1 (Metal2 10/0, 10/2, 10/25 and Via1 19/0)
    =====================  ========  ==========================================================================
+
+pin.shared finds nothing in the kit. Each of the 452 labels 8/25 of the 84 cells lies on a pin shape, no two of the 450 pin shapes share a piece of Metal1, and the one cell that repeats a name, nor4_2, has two VDD labels on its VDD rail and two VSS labels on its VSS rail. No kit pin shape or piece of Metal1 meets another only at a corner, so treating such shapes as apart changes nothing there.
 
 The twelve interior.nwell_bottom cells are exactly the twelve that the rule table lists as lying below the majority's NWell bottom of 1.750 um. Every kit finding at a side is a reach past the side, which the rule table keeps as an interior value because the kit cells differ on it. The span of each layer touching the sides, the rails and the tap contact grid are the same in all 84 cells.
 
@@ -276,7 +287,7 @@ Bulk deck
 
 A bulk finding names the model and the net it found, and a tap finding names the nets of the taps that there are::
 
-   etal_mux2_1 bulk.pmos at (4.200, 2.620) um: measured sg13_lv_pmos bulk on X, expected bulk on VDD
+   etal_mux2_1 bulk.pmos at (0.560, 2.830) um: measured sg13_lv_pmos bulk on S, expected bulk on VDD
    bulk: 1 cells judged, 10 devices, 1 findings in 1 cells (bulk.pmos 1)
 
 A well or substrate with no tap on a rail is on an unlabelled net, so its devices are reported with ``bulk on an unlabelled net`` together with the tap rule (``measured ntaps only on an unlabelled net`` or ``measured no ntap``).
@@ -286,9 +297,9 @@ Diffusion-input deck
 
 ``python -m etal.decks diffusion FILE`` lists every signal pin whose net touches the source or drain of a MOS and judges it against ``diffusion_inputs`` in cells/NAME/NAME.toml. It takes the same options as the bulk deck and writes to build/decks/diffusion/STEM.lyrdb. Each pin on a source or drain is printed on a line of its own, before the findings, with its direction, whether it is declared, and each device with its gate centre::
 
-   etal_mux2_1 A0 (declared) on the source or drain of sg13_lv_nmos at (1.650, 0.990), sg13_lv_pmos at (1.650, 2.665) um
-   etal_mux2_1 A1 (declared) on the source or drain of sg13_lv_nmos at (2.160, 0.990), sg13_lv_pmos at (2.160, 2.665) um
-   etal_mux2_1 X (output) on the source or drain of sg13_lv_nmos at (4.200, 1.070), sg13_lv_pmos at (4.200, 2.620) um
+   etal_mux2_1 A0 (declared) on the source or drain of sg13_lv_nmos at (1.650, 0.950), sg13_lv_pmos at (1.650, 2.830) um
+   etal_mux2_1 A1 (declared) on the source or drain of sg13_lv_nmos at (2.160, 0.950), sg13_lv_pmos at (2.160, 2.830) um
+   etal_mux2_1 X (output) on the source or drain of sg13_lv_nmos at (3.760, 1.070), sg13_lv_pmos at (3.760, 2.620) um
    diffusion: 1 cells judged, 3 pins on a source or drain, 0 findings in 0 cells
 
 .. list-table::
@@ -312,7 +323,7 @@ Exit codes and limits
 
 Both decks exit with 0 when clean or in library mode, with 1 on a finding, and with 2 when they can't run. Beyond the cases of the template deck (a GDS that is missing, unreadable or not in 1 nm units, an unknown layer, no row cell or no row cell NAME, a missing or garbled rule table, a missing kit, any other exception), they exit with 2 on rail pins other than VDD and VSS, on a pin that the deck needs with no label on Metal1 or Metal2 (VDD and VSS for the bulk deck, every signal pin for the diffusion-input deck), and, for the diffusion-input deck, on a cell with no metadata outside library mode or on a diffusion_inputs that is missing, not a list, or names an output, an unknown pin or a pin twice.
 
-A connection is made by overlap or a shared edge and is broken by a gap of one grid step. The tests hold each deck to both sides of that limit: the NWell of the output PMOS of etal_mux2_1 cut from the rest (touching, clean; 5 nm apart, ``bulk on an unlabelled net``), one tap contact left in each tap row (touching its tap, clean; 5 nm off it, every bulk of that row on an unlabelled net and the tap finding), a ptap butting the select inverter's NMOS drain (joined to VSS) or 5 nm from it (not), and the Metal1 of A1 narrowed to the strip beside its drain contacts (touching them, clean; 5 nm off, A1 stale). Where a deck picks a place, the tests draw two labels of one net in both orders and the finding stays at the lowest-left one.
+A connection is made by overlap or a shared edge and is broken by a gap of one grid step. The tests hold each deck to both sides of that limit: the NWell of the select inverter's PMOS of etal_mux2_1 cut from the rest (touching, clean; 5 nm apart, ``bulk on an unlabelled net``), one tap contact left in each tap row (touching its tap, clean; 5 nm off it, every bulk of that row on an unlabelled net and the tap finding), a ptap butting the SN diffusion of the select inverter's NMOS (joined to VSS) or 5 nm from it (not), and the Metal1 of A1 narrowed to the strip beside its drain contacts (touching them, clean; 5 nm off, A1 stale). Where a deck picks a place, the tests draw two labels of one net in both orders and the finding stays at the lowest-left one.
 
 Broken copies
 ~~~~~~~~~~~~~
@@ -327,16 +338,16 @@ tests/cases/bulk/make_copies.py writes build/bulk/bulk_signal/etal_mux2_1.gds an
      - change
      - result
    * - bulk_signal
-     - The NWell under the output PMOS P5 is cut into an island (x 3.700 to 5.040 um, y 1.750 to 3.250 um, 0.050 um from the rest of the well), with an ntap of its own at (4.330, 1.800; 4.580, 1.960) um in a hole of the pSD, whose contact lies under the Metal1 of X. The schematic copy puts the bulk of XP5 on X.
-     - ``etal_mux2_1 bulk.pmos at (4.200, 2.620) um: measured sg13_lv_pmos bulk on X, expected bulk on VDD``
+     - The NWell under the select inverter's PMOS P1, a strip of its own, is cut into an island (x -0.240 to 1.105 um, y 1.750 to 3.250 um, 0.050 um from the rest of the well), with an ntap of its own at (0.920, 2.170; 1.080, 2.330) um in a hole of the pSD, whose contact lies under the Metal1 of the S pin. The schematic copy puts the bulk of XP1 on S.
+     - ``etal_mux2_1 bulk.pmos at (0.560, 2.830) um: measured sg13_lv_pmos bulk on S, expected bulk on VDD``
    * - undeclared
      - diffusion_inputs without A1
-     - ``etal_mux2_1 diffusion.undeclared at (2.415, 1.750) um: measured input A1 on the source or drain of 2 devices, expected A1 in diffusion_inputs``
+     - ``etal_mux2_1 diffusion.undeclared at (2.415, 1.770) um: measured input A1 on the source or drain of 2 devices, expected A1 in diffusion_inputs``
    * - stale
      - diffusion_inputs with S, which drives gates only
-     - ``etal_mux2_1 diffusion.stale at (1.200, 0.520) um: measured declared S on no source or drain, expected S on a source or drain, or not in diffusion_inputs``
+     - ``etal_mux2_1 diffusion.stale at (0.850, 2.250) um: measured declared S on no source or drain, expected S on a source or drain, or not in diffusion_inputs``
 
-LVS does not catch bulk_signal. ``signoff extract`` on a scratch configuration that names the copy's layout and schematic matches them, and its netlist holds ``X5 X xn VDD X sg13_lv_pmos``. With the clean schematic it fails with ``port X also has 1 sg13_lv_pmos body``. tests/test_bulk.py runs both. etal_fa_1 and etal_mux2_1 pass both decks.
+LVS does not catch bulk_signal. ``signoff extract`` on a scratch configuration that names the copy's layout and schematic matches them, and its netlist holds ``X8 VDD S sn S sg13_lv_pmos``. With the clean schematic it fails with ``port S also has 1 sg13_lv_pmos body``. tests/test_bulk.py runs both. Every etal cell passes both decks.
 
 Kit findings of the bulk and diffusion-input decks
 --------------------------------------------------

@@ -90,10 +90,10 @@ The plan was reviewed in two rounds. The first round gave findings R1 to R11, th
    * - R15
      - A target of 8 sites for a redrawn etal_mux2_1 lies below the floor that the kit's contact and active rules give its topology.
      - medium
-     - The redraw targets 9 sites for etal_mux2_1 and 18 for etal_fa_1.
-     - Comes with the dense redraw of etal_fa_1 and etal_mux2_1, which is not done yet; the widths table of doc/circuits.rst will name it.
+     - The redraw targets 9 sites for etal_mux2_1 and 18 for etal_fa_1. etal_mux2_1 was redrawn in 9 sites, its floor. etal_fa_1 was redrawn in 19 sites, one over its target, and the miss stands in signoff/pending with its reason.
+     - The widths table of doc/circuits.rst, before and after, from the recipes of 2026-12-20 and 2026-12-21; tests/test_layout.py builds every recipe and compares its devices with the layout's.
    * - R16
      - The ``says`` lines of the faults bulk_signal, undeclared and stale name places in today's layout, and a label moved a fixed distance lands elsewhere in a redrawn cell.
      - low
-     - The redraw rewrites the three ``says`` lines, and the copy that moves A1's label places it at the centre of A0's pin shape.
-     - Comes with the dense redraw of etal_fa_1 and etal_mux2_1; signoff's faults check in every CI run holds the present lines.
+     - The three ``says`` lines were rewritten from the redrawn etal_mux2_1 (bulk_signal now puts the select inverter's PMOS on a well of its own tied to S, because the output PMOS shares its rail node with the buffer). The copy label_shared places A1's label at the centre of the bounding box of A0's pin shape, read from the layout, and is the [[fault]] label_shared of the template deck's pin.shared rule.
+     - signoff's faults check in the CI run of doc/budget.rst; tests/test_bulk.py, tests/test_diffusion.py and tests/test_template.py assert the same lines.

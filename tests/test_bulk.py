@@ -14,7 +14,7 @@ CASES = kit.PROJECT / "tests/cases/bulk"
 BUILT = kit.BUILD / "bulk"
 MUX = kit.BUILD / "gds/etal_mux2_1.gds"
 ETAL_CELLS = sorted(path.name for path in (kit.PROJECT / "cells").iterdir() if (path / f"{path.name}.toml").is_file())
-BULK_SIGNAL = "etal_mux2_1 bulk.pmos at (4.200, 2.620) um: measured sg13_lv_pmos bulk on X, expected bulk on VDD"
+BULK_SIGNAL = "etal_mux2_1 bulk.pmos at (0.560, 2.830) um: measured sg13_lv_pmos bulk on S, expected bulk on VDD"
 
 
 def run_deck(*arguments, env=None):
@@ -60,7 +60,7 @@ def test_bulk_signal(built, tmp_path):
                                               "(bulk.pmos 1)")
 
 
-# signoff's LVS matches the copy against its own schematic, so only the deck sees the bulk on X
+# signoff's LVS matches the copy against its own schematic, so only the deck sees the bulk on S
 def test_bulk_signal_passes_lvs(built, tmp_path):
     def lvs(schematic):
         config = tmp_path / f"{schematic.split('/')[0]}.toml"
@@ -71,10 +71,10 @@ def test_bulk_signal_passes_lvs(built, tmp_path):
 
     matched = lvs("build/bulk/bulk_signal/{cell}.spice")
     assert matched.returncode == 0, matched.stdout + matched.stderr
-    assert " X xn VDD X sg13_lv_pmos " in (tmp_path / "out/etal_mux2_1.spice").read_text()
+    assert " VDD S sn S sg13_lv_pmos " in (tmp_path / "out/etal_mux2_1.spice").read_text()
     refused = lvs("cells/{cell}/{cell}.spice")
     assert refused.returncode == 1
-    assert "port X also has 1 sg13_lv_pmos body" in refused.stdout
+    assert "port S also has 1 sg13_lv_pmos body" in refused.stdout
 
 
 def test_lyrdb_holds_the_finding(built, tmp_path):
@@ -87,7 +87,7 @@ def test_lyrdb_holds_the_finding(built, tmp_path):
     item = next(database.each_item())
     assert database.category_by_id(item.category_id()).name() == "bulk.pmos"
     boxes = [value.box() for value in item.each_value() if value.is_box()]
-    assert len(boxes) == 1 and boxes[0].contains(db.DPoint(4.2, 2.62))
+    assert len(boxes) == 1 and boxes[0].contains(db.DPoint(0.56, 2.83))
 
 
 # clean cells
@@ -101,19 +101,19 @@ def test_clean_cell_passes(name, tmp_path):
 
 # limits
 
-# the output PMOS's NWell cut away from the rest, with no tap of its own: touching it is still the VDD well
+# the select inverter's NWell cut away from the rest, with no tap of its own: touching it is still the VDD well
 @pytest.mark.parametrize("gap, found", [
     (0, []),
-    (5, ["etal_mux2_1 bulk.pmos at (4.200, 2.620) um: measured sg13_lv_pmos bulk on an unlabelled net, "
+    (5, ["etal_mux2_1 bulk.pmos at (0.560, 2.830) um: measured sg13_lv_pmos bulk on an unlabelled net, "
          "expected bulk on VDD"]),
 ])
 def test_well_gap(tmp_path, gap, found):
     layout = read()
     nwell = shapes(layout, NWELL)
     nwell.clear()
-    nwell.insert(db.Box(-240, 1750, 3700, 4170))
-    nwell.insert(db.Box(3700, 3250, 5040, 4170))
-    nwell.insert(db.Box(3700 + gap, 1750, 5040, 3250 - gap))
+    nwell.insert(db.Box(1105, 1750, 4560, 4170))
+    nwell.insert(db.Box(-240, 3250, 1105, 4170))
+    nwell.insert(db.Box(-240, 1750, 1105 - gap, 3250 - gap))
     assert findings(judge_layout(layout, tmp_path)) == found
 
 
@@ -125,8 +125,8 @@ def keep_one_contact(layout, bottom, box):
     contacts.insert(box)
 
 
-PMOS = [(560, 2665), (1650, 2665), (2160, 2665), (3180, 2665), (4200, 2620)]
-NMOS = [(560, 990), (1650, 990), (2160, 990), (3180, 990), (4200, 1070)]
+PMOS = [(560, 2830), (1650, 2830), (2160, 2830), (3180, 2830), (3760, 2620)]
+NMOS = [(560, 950), (1650, 950), (2160, 950), (3180, 950), (3760, 1070)]
 
 
 def floating(kind, places):
@@ -151,7 +151,7 @@ def test_tap_contact(tmp_path, tap, gap):
     kind, rail, label = ("PMOS", "VDD", "3.780") if tap == "ntap" else ("NMOS", "VSS", "0.000")
     article = "an" if tap == "ntap" else "a"
     assert findings(result) == floating(kind, PMOS if tap == "ntap" else NMOS) + [
-        f"etal_mux2_1 tap.{tap} at (2.400, {label}) um: measured {tap}s only on an unlabelled net, "
+        f"etal_mux2_1 tap.{tap} at (2.160, {label}) um: measured {tap}s only on an unlabelled net, "
         f"expected {article} {tap} on {rail}"]
 
 
@@ -177,7 +177,7 @@ def test_no_ntap(tmp_path):
     activ = shapes(layout, ACTIV)
     activ.erase(next(shape for shape in activ.each() if shape.bbox().bottom == 3630))
     assert findings(judge_layout(layout, tmp_path)) == floating("PMOS", PMOS) + [
-        "etal_mux2_1 tap.ntap at (2.400, 3.780) um: measured no ntap, expected an ntap on VDD"]
+        "etal_mux2_1 tap.ntap at (2.160, 3.780) um: measured no ntap, expected an ntap on VDD"]
 
 
 # inputs that cannot be judged

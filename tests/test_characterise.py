@@ -217,9 +217,9 @@ def test_leakage_is_off_current_and_gate_tunnelling(mux):
     for index, (name, drain, gate, source, model) in enumerate(devices):
         low, high = sorted((volts[drain], volts[source]))
         overdrive = volts[gate] - low if "nmos" in model else high - volts[gate]
-        if overdrive < 0.3 and source in rails and high - low > TYP.vdd / 2:
+        if overdrive < 0.3 and {drain, source} & set(rails) and high - low > TYP.vdd / 2:
             off += abs(values[f"ide_{index}"])
-        if overdrive >= 0.3 and (source in rails or gate not in mux.inputs):
+        if overdrive >= 0.3 and ({drain, source} & set(rails) or gate not in mux.inputs):
             tunnelling += abs(values[f"ige_{index}"])
 
     index = char.vectors(mux).index(vector)
@@ -253,7 +253,7 @@ def test_select_capacitance_is_its_gates(mux, settling):
 
 # the same two hand calculations in their plain form; both miss and stand in signoff/pending
 
-@pytest.mark.xfail(strict=True, reason="off-device drain currents alone are 44 % short of the supply current; "
+@pytest.mark.xfail(strict=True, reason="off-device drain currents alone are 39 % short of the supply current; "
                                        "gate tunnelling of the on devices makes up the rest")
 def test_leakage_is_off_current_alone(mux):
     vector = {pin: 0 for pin in mux.inputs}
@@ -270,7 +270,7 @@ def test_leakage_is_off_current_alone(mux):
     for index, (name, drain, gate, source, model) in enumerate(devices):
         low, high = sorted((volts[drain], volts[source]))
         overdrive = volts[gate] - low if "nmos" in model else high - volts[gate]
-        if overdrive < 0.3 and source in rails and high - low > TYP.vdd / 2:
+        if overdrive < 0.3 and {drain, source} & set(rails) and high - low > TYP.vdd / 2:
             off += abs(values[f"ide_{index}"])
 
     index = char.vectors(mux).index(vector)

@@ -14,17 +14,17 @@ CASES = kit.PROJECT / "tests/cases/diffusion"
 BUILT = kit.BUILD / "diffusion"
 MUX = kit.BUILD / "gds/etal_mux2_1.gds"
 ETAL_CELLS = sorted(path.name for path in (kit.PROJECT / "cells").iterdir() if (path / f"{path.name}.toml").is_file())
-UNDECLARED = ("etal_mux2_1 diffusion.undeclared at (2.415, 1.750) um: measured input A1 on the source or drain "
+UNDECLARED = ("etal_mux2_1 diffusion.undeclared at (2.415, 1.770) um: measured input A1 on the source or drain "
               "of 2 devices, expected A1 in diffusion_inputs")
-STALE = ("etal_mux2_1 diffusion.stale at (1.200, 0.520) um: measured declared S on no source or drain, "
+STALE = ("etal_mux2_1 diffusion.stale at (0.850, 2.250) um: measured declared S on no source or drain, "
          "expected S on a source or drain, or not in diffusion_inputs")
 MUX_PINS = [
-    "etal_mux2_1 A0 (declared) on the source or drain of sg13_lv_nmos at (1.650, 0.990), "
-    "sg13_lv_pmos at (1.650, 2.665) um",
-    "etal_mux2_1 A1 (declared) on the source or drain of sg13_lv_nmos at (2.160, 0.990), "
-    "sg13_lv_pmos at (2.160, 2.665) um",
-    "etal_mux2_1 X (output) on the source or drain of sg13_lv_nmos at (4.200, 1.070), "
-    "sg13_lv_pmos at (4.200, 2.620) um",
+    "etal_mux2_1 A0 (declared) on the source or drain of sg13_lv_nmos at (1.650, 0.950), "
+    "sg13_lv_pmos at (1.650, 2.830) um",
+    "etal_mux2_1 A1 (declared) on the source or drain of sg13_lv_nmos at (2.160, 0.950), "
+    "sg13_lv_pmos at (2.160, 2.830) um",
+    "etal_mux2_1 X (output) on the source or drain of sg13_lv_nmos at (3.760, 1.070), "
+    "sg13_lv_pmos at (3.760, 2.620) um",
 ]
 
 
@@ -109,14 +109,14 @@ def test_mux_pins_listed(tmp_path):
 # limits
 
 # A1's Metal1 narrowed to the strip right of its drain contacts (x 2.335 to 2.495 um), touching them or 5 nm off
-@pytest.mark.parametrize("gap, found", [(0, []), (5, [STALE.replace("S", "A1").replace("1.200, 0.520",
+@pytest.mark.parametrize("gap, found", [(0, []), (5, [STALE.replace("S", "A1").replace("0.850, 2.250",
                                                                                         "2.520, 1.750")])])
 def test_pin_metal_off_contacts(tmp_path, gap, found):
     layout = read()
     strip = db.Box(2495 + gap, 810, 2545, 2970)
     for spec in (METAL1, METAL1_PIN):
         target = shapes(layout, spec)
-        target.erase(next(shape for shape in target.each() if shape.bbox() == db.Box(2285, 810, 2545, 2970)))
+        target.erase(next(shape for shape in target.each() if shape.polygon.inside(db.Point(2415, 1770))))
         target.insert(strip)
     labels = shapes(layout, METAL1_LABEL)
     labels.erase(next(shape for shape in labels.each() if shape.text.string == "A1"))
@@ -134,7 +134,7 @@ def test_finding_at_first_label(built, tmp_path, order):
     for index in order:
         labels.insert(spots[index])
     result = judge_layout(layout, tmp_path, "--cells", built / "undeclared")
-    assert findings(result) == [UNDECLARED.replace("(2.415, 1.750)", "(2.415, 1.000)")]
+    assert findings(result) == [UNDECLARED.replace("(2.415, 1.770)", "(2.415, 1.000)")]
 
 
 def test_output_only_on_diffusion_is_no_finding(tmp_path):
@@ -246,7 +246,7 @@ def test_library_without_metadata_declares_nothing(tmp_path):
     result = run_deck(MUX, "--library", "--lef", lef, "--cells", tmp_path, "--lyrdb", tmp_path / "out.lyrdb")
     assert result.returncode == 0, result.stderr
     assert findings(result) == [
-        UNDECLARED.replace("A1", "A0").replace("2.415", "1.395"), UNDECLARED]
+        UNDECLARED.replace("A1", "A0").replace("2.415", "1.430"), UNDECLARED]
 
 
 def test_library_mode_does_not_gate(built, tmp_path):

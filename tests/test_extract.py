@@ -98,54 +98,54 @@ def test_mux_terminals():
     names = {(device.x, device.y): (device.model, *(extraction.net_name(net) for net in
                                                      (device.source, device.gate, device.drain, device.bulk)))
              for device in extraction.devices}
-    assert names[(1650, 990)] == ("sg13_lv_nmos", "A0", "an unlabelled net", "an unlabelled net", "VSS")
-    assert names[(4200, 2620)] == ("sg13_lv_pmos", "VDD", "an unlabelled net", "X", "VDD")
+    assert names[(1650, 950)] == ("sg13_lv_nmos", "A0", "an unlabelled net", "an unlabelled net", "VSS")
+    assert names[(3760, 2620)] == ("sg13_lv_pmos", "VDD", "an unlabelled net", "X", "VDD")
     assert sorted((tap.kind, extraction.net_name(tap.net)) for tap in extraction.taps) == [
         ("ntap", "VDD"), ("ptap", "VSS")]
     assert {name: [(x, y) for _, x, y in spots] for name, spots in extraction.spots.items()} == {
-        "VSS": [(2400, 0)], "VDD": [(2400, 3780)], "S": [(1200, 520)], "A0": [(1395, 1750)],
-        "A1": [(2415, 1750)], "X": [(4455, 1750)]}
+        "VSS": [(2160, 0)], "VDD": [(2160, 3780)], "S": [(850, 2250)], "A0": [(1430, 1770)],
+        "A1": [(2415, 1770)], "X": [(3700, 2085)]}
 
 
-# NWell under the output PMOS cut away from the rest by a gap; a touching island stays one well
+# NWell under the select inverter's PMOS cut away from the rest by a gap; a touching island stays one well
 @pytest.mark.parametrize("gap, bulk", [(0, "VDD"), (5, "an unlabelled net")])
 def test_well_gap(gap, bulk):
     layout = read(MUX)
     nwell = shapes(layout, NWELL)
     nwell.clear()
-    nwell.insert(db.Box(-240, 1750, 3700, 4170))
-    nwell.insert(db.Box(3700, 3250, 5040, 4170))
-    nwell.insert(db.Box(3700 + gap, 1750, 5040, 3250 - gap))
+    nwell.insert(db.Box(1105, 1750, 4560, 4170))
+    nwell.insert(db.Box(-240, 3250, 1105, 4170))
+    nwell.insert(db.Box(-240, 1750, 1105 - gap, 3250 - gap))
     extraction = extracted(layout)
-    assert extraction.net_name(devices_at(extraction, 4200, 2620).bulk) == bulk
-    assert extraction.net_name(devices_at(extraction, 3180, 2665).bulk) == "VDD"
+    assert extraction.net_name(devices_at(extraction, 560, 2830).bulk) == bulk
+    assert extraction.net_name(devices_at(extraction, 1650, 2830).bulk) == "VDD"
 
 
 def test_thick_oxide_gives_hv_device():
     layout = read(MUX)
-    shapes(layout, (44, 0)).insert(db.Box(3700, 1900, 4700, 3300))
+    shapes(layout, (44, 0)).insert(db.Box(3600, 1900, 4300, 3300))
     extraction = extracted(layout)
-    assert devices_at(extraction, 4200, 2620).model == "sg13_hv_pmos"
-    assert devices_at(extraction, 3180, 2665).model == "sg13_lv_pmos"
+    assert devices_at(extraction, 3760, 2620).model == "sg13_hv_pmos"
+    assert devices_at(extraction, 3180, 2830).model == "sg13_lv_pmos"
 
 
-# a ptap butting the drain of the select inverter's NMOS joins it to the substrate, one 5 nm away does not
-@pytest.mark.parametrize("gap, drain", [(0, "VSS"), (5, "an unlabelled net")])
-def test_butting_ptap(gap, drain):
+# a ptap butting the SN diffusion of the select inverter's NMOS joins it to the substrate, one 5 nm away does not
+@pytest.mark.parametrize("gap, source", [(0, "VSS"), (5, "an unlabelled net")])
+def test_butting_ptap(gap, source):
     layout = read(MUX)
-    strip = db.Box(700, 540 - gap, 965, 740 - gap)
+    strip = db.Box(155, 540 - gap, 420, 740 - gap)
     shapes(layout, ACTIV).insert(strip)
     shapes(layout, PSD).insert(strip)
     extraction = extracted(layout)
-    assert extraction.net_name(devices_at(extraction, 560, 990).drain) == drain
+    assert extraction.net_name(devices_at(extraction, 560, 950).source) == source
     assert sum(1 for tap in extraction.taps if tap.kind == "ptap") == 2
 
 
 def test_label_off_metal_names_nothing():
     layout = read(MUX)
-    shapes(layout, (8, 25)).insert(db.Text("A1", db.Trans(2600, 1750)))
+    shapes(layout, (8, 25)).insert(db.Text("A1", db.Trans(2700, 1770)))
     extraction = extracted(layout)
-    assert [(x, y) for _, x, y in extraction.spots["A1"]] == [(2415, 1750)]
+    assert [(x, y) for _, x, y in extraction.spots["A1"]] == [(2415, 1770)]
 
 
 # the ptap row keeps one contact, touching its top edge or 5 nm above it

@@ -91,6 +91,8 @@ ERRORS = [
     ("device_outside", ('nmos("N1"',), "reaches outside the cell template"),
     ("wire_edge", ('metal("Y"',), "reaches outside the cell template"),
     ("bare_strap", ('strap("N1"',), "N1 has no strap on its right: its node is shared without a contact"),
+    ("share_pitch", ('share("N1"',), "N1 and N2 share diffusion only 510 nm apart, not 520"),
+    ("step_too_far", ('share("N1"',), "N1 and N2 share diffusion only 510 to 810 nm apart, not 815"),
 ]
 
 
@@ -139,6 +141,27 @@ def test_wider_device_steps_back_from_the_narrower_gate(rules, built, tmp_path, 
     node = contacts.interacting(db.Region(db.Box(735, wide_bottom, 895, wide_top)))
     assert node.count() == 1
     assert narrow[0] < node.bbox().bottom and node.bbox().top < narrow[1]
+
+
+# the longest width-step share and the shortest contact-free share still build
+@pytest.mark.parametrize("name, second, contact", [("step_810", ("w=0.74", 1370), True),
+                                                   ("bare_310", ("w=0.42", 870), False)])
+def test_share_pitch_limits_build(rules, built, tmp_path, name, second, contact):
+    width, x = second
+    folder = tmp_path / name
+    folder.mkdir()
+    (folder / f"{name}.py").write_text(
+        f'cell("{name}", sites=5)\nnets("A B M Y")\n'
+        f'nmos("N1", x=560, w=0.42, nets="VSS A M")\nnmos("N2", x={x}, {width}, nets="M B Y")\n'
+        f'share("N1", "N2", contact={contact})\n')
+    recipe = cell.read_recipe(folder / f"{name}.py", rules)
+    missing = cell.device_specs(recipe) - built[1].keys()
+    geometry = dict(built[1])
+    if missing:
+        files = generate(missing, tmp_path / "devices")
+        geometry |= {spec: cell.device_geometry(path) for spec, path in files.items()}
+    cell.build(recipe, geometry, tmp_path / f"{name}.gds")
+    assert len(transistors(tmp_path / f"{name}.gds")) == 2
 
 
 # command line

@@ -52,10 +52,10 @@ def built():
     return BUILT
 
 
-def judge_layout(layout, tmp_path, *options):
+def judge_layout(layout, tmp_path, *options, inputs=()):
     path = tmp_path / f"{layout.top_cell().name}.gds"
     copies.write(layout, path)
-    copies.write_metadata(tmp_path / "cells", layout.top_cell().name)
+    copies.write_metadata(tmp_path / "cells", layout.top_cell().name, inputs)
     return run_deck(path, "--cells", tmp_path / "cells", "--lyrdb", tmp_path / "out.lyrdb", *options)
 
 
@@ -83,6 +83,9 @@ BROKEN = [
     ("nwell_5nm",
      "etal_mux2_1 profile.nwell at (0.000, 1.750) um: measured left [1.750, 4.170] reaching 0.235 um, "
      "expected [1.750, 4.170] reaching 0.240 um"),
+    ("label_shared",
+     "etal_mux2_1 pin.shared at (1.430, 1.770) um: measured labels A0 and A1 on one pin shape 8/2 over "
+     "(1.265, 0.810; 1.595, 2.970) um, expected one label name per pin shape and its Metal1"),
 ]
 
 
@@ -269,26 +272,185 @@ def mux_with_label_moved(table, tmp_path, to):
     return run_deck(path, "--lyrdb", tmp_path / "out.lyrdb")
 
 
+def label_spots(layout):
+    return {shape.text.string: (shape.text.x, shape.text.y) for shape in shapes(layout, METAL1_LABEL).each()}
+
+
+# the S pin shape is read from the cell, so these cases follow its layout
+def s_pin():
+    layout = copies.read(MUX)
+    spot = label_spots(layout)["S"]
+    under = [piece for piece in db.Region(shapes(layout, METAL1_PIN)).merged().each()
+             if piece.inside(db.Point(*spot))]
+    assert len(under) == 1 and under[0].is_box()
+    return layout, spot, under[0].bbox()
+
+
 def test_pin_label_5nm_off_its_shape(table, tmp_path):
-    result = mux_with_label_moved(table, tmp_path, (1200, 605))
+    _, (x, _), box = s_pin()
+    result = mux_with_label_moved(table, tmp_path, (x, box.top + 5))
     assert result.returncode == 1
-    assert findings(result) == ["etal_mux2_1 pin.metal1 at (1.200, 0.605) um: measured S label off every pin shape "
-                                "8/2, expected label S on a pin shape 8/2 over Metal1 8/0"]
+    assert findings(result) == [f"etal_mux2_1 pin.metal1 at ({common.um(x)}, {common.um(box.top + 5)}) um: "
+                                "measured S label off every pin shape 8/2, "
+                                "expected label S on a pin shape 8/2 over Metal1 8/0"]
 
 
 def test_pin_label_on_shape_edge_passes(table, tmp_path):
-    result = mux_with_label_moved(table, tmp_path, (1200, 600))
+    _, (x, _), box = s_pin()
+    result = mux_with_label_moved(table, tmp_path, (x, box.top))
     assert result.returncode == 0, result.stdout
 
 
 def test_pin_shape_past_metal1(table, tmp_path):
-    layout = copies.read(MUX)
-    shapes(layout, METAL1_PIN).insert(db.Box(2290, 440, 2295, 600))
+    layout, (x, y), box = s_pin()
+    strip = db.Box(box.right, box.bottom, box.right + 5, box.top)
+    assert not (db.Region(strip) - db.Region(shapes(layout, METAL1))).is_empty()
+    shapes(layout, METAL1_PIN).insert(strip)
     path = tmp_path / "etal_mux2_1.gds"
     copies.write(layout, path)
     result = run_deck(path, "--lyrdb", tmp_path / "out.lyrdb")
-    assert findings(result) == ["etal_mux2_1 pin.metal1 at (1.200, 0.520) um: measured S pin shape 8/2 not wholly on "
-                                "Metal1 8/0, expected label S on a pin shape 8/2 over Metal1 8/0"]
+    assert result.returncode == 1
+    assert findings(result) == [f"etal_mux2_1 pin.metal1 at ({common.um(x)}, {common.um(y)}) um: "
+                                "measured S pin shape 8/2 not wholly on Metal1 8/0, "
+                                "expected label S on a pin shape 8/2 over Metal1 8/0"]
+
+
+def test_shared_copy_moves_to_the_shape_centre(built):
+    clean = copies.read(MUX)
+    before = label_spots(clean)
+    owner = [piece for piece in db.Region(shapes(clean, METAL1_PIN)).merged().each()
+             if piece.inside(db.Point(*before["A0"]))]
+    assert len(owner) == 1
+    centre = owner[0].bbox().center()
+    assert owner[0].inside(centre)
+    after = label_spots(copies.read(built / "label_shared/etal_mux2_1.gds"))
+    assert after == {**before, "A1": (centre.x, centre.y)}
+
+
+# the bounding box centre of an L lies off it, so the label goes to the centre of its lowest rectangle
+def test_shared_copy_on_an_l_shaped_pin():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("lcase")
+    ell = db.Polygon([db.Point(0, 0), db.Point(1000, 0), db.Point(1000, 200), db.Point(200, 200),
+                      db.Point(200, 1000), db.Point(0, 1000)])
+    cell.shapes(layout.layer(*METAL1_PIN)).insert(ell)
+    cell.shapes(layout.layer(*METAL1_LABEL)).insert(db.Text("A0", db.Trans(100, 900)))
+    cell.shapes(layout.layer(*METAL1_LABEL)).insert(db.Text("A1", db.Trans(3000, 3000)))
+    copies.shared_label(layout, "A1", "A0")
+    moved = next(shape.text for shape in shapes(layout, METAL1_LABEL).each() if shape.text.string == "A1")
+    assert (moved.x, moved.y) == (500, 100)
+    assert ell.inside(db.Point(moved.x, moved.y))
+
+
+@pytest.mark.parametrize("source, message", [
+    ("absent.gds", "no clean cell"),
+    ("blank.gds", "expected one A0 label"),
+])
+def test_shared_copy_needs_both_labels(table, tmp_path, source, message):
+    copies.write(blank_case(table), tmp_path / "blank.gds")
+    result = subprocess.run([sys.executable, str(CASES / "make_copies.py"), "label_shared", "--source",
+                             str(tmp_path / source), "--out", str(tmp_path / "out.gds")],
+                            cwd=kit.PROJECT, capture_output=True, text=True)
+    assert result.returncode == 2
+    assert message in result.stderr
+    assert not (tmp_path / "out.gds").exists()
+
+
+# pin A in a blank cell, a Metal1 box under a pin box of the same size
+PIN_A = db.Box(1000, 1000, 1500, 1500)
+SHARED = "labels {} on {} over {} um, expected one label name per pin shape and its Metal1"
+
+
+def pin_case(table, *labels, pins=(PIN_A,), metal=()):
+    layout = blank_case(table)
+    for box in pins:
+        shapes(layout, METAL1).insert(box)
+        shapes(layout, METAL1_PIN).insert(box)
+    for box in metal:
+        shapes(layout, METAL1).insert(box)
+    for name, x, y in labels:
+        shapes(layout, METAL1_LABEL).insert(db.Text(name, db.Trans(x, y)))
+    return layout
+
+
+def test_same_name_twice_on_one_shape_passes(table, tmp_path):
+    result = judge_layout(pin_case(table, ("A", 1250, 1250), ("A", 1400, 1400)), tmp_path, inputs=["A"])
+    assert result.returncode == 0, result.stdout + result.stderr
+
+
+@pytest.mark.parametrize("label, line", [
+    (("VDD", 1400, 1400),
+     "tcase pin.shared at (1.250, 1.250) um: measured " +
+     SHARED.format("A and VDD", "one pin shape 8/2", "(1.000, 1.000; 1.500, 1.500)")),
+    (("A", 3000, 0),
+     "tcase pin.shared at (2.160, 0.000) um: measured " +
+     SHARED.format("A and VSS", "one pin shape 8/2", "(0.000, -0.220; 4.320, 0.220)")),
+], ids=["VDD on A", "A on VSS"])
+def test_rail_and_signal_on_one_shape(table, tmp_path, label, line):
+    result = judge_layout(pin_case(table, ("A", 1250, 1250), label), tmp_path, inputs=["A"])
+    assert result.returncode == 1, result.stderr
+    assert findings(result) == [line]
+
+
+OFF_A = ("tcase pin.metal1 at (1.250, 1.505) um: measured A label off every pin shape 8/2, "
+         "expected label A on a pin shape 8/2 over Metal1 8/0")
+
+
+# a second A label beside a good one is judged on its own
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+@pytest.mark.parametrize("y, lines", [(1505, [OFF_A]), (1500, [])], ids=["5 nm off", "on the edge"])
+def test_second_label_off_its_shape(table, tmp_path, order, y, lines):
+    labels = [("A", 1250, 1250), ("A", 1250, y)]
+    result = judge_layout(pin_case(table, *(labels[index] for index in order)), tmp_path, inputs=["A"])
+    assert result.returncode == (1 if lines else 0), result.stderr
+    assert findings(result) == lines
+
+
+@pytest.mark.parametrize("spec, measured", [(METAL1_PIN, "label off every pin shape 8/2"),
+                                             (METAL1_LABEL, "label on Metal1 8/25")],
+                         ids=["no pin shapes", "no labels"])
+def test_pins_without_shapes_or_labels(tmp_path, spec, measured):
+    layout = copies.read(MUX)
+    shapes(layout, spec).clear()
+    path = tmp_path / "etal_mux2_1.gds"
+    copies.write(layout, path)
+    result = run_deck(path, "--lyrdb", tmp_path / "out.lyrdb")
+    assert result.returncode == 1
+    assert [line.split()[1] for line in findings(result)] == ["rail.vss", "rail.vdd"] + ["pin.metal1"] * 4
+    assert all(measured in line for line in findings(result) if " pin.metal1 " in line)
+
+
+@pytest.mark.parametrize("pin_b, bridge, measured", [
+    (db.Box(1505, 1000, 2005, 1500), None, None),
+    (db.Box(1500, 1000, 2000, 1500), None, ("one pin shape 8/2", "(1.000, 1.000; 2.000, 1.500)")),
+    (db.Box(1505, 1000, 2005, 1500), db.Box(1400, 1200, 1600, 1300),
+     ("2 pin shapes 8/2 joined by Metal1 8/0", "(1.000, 1.000; 2.005, 1.500)")),
+    (db.Box(1500, 1500, 2000, 2000), None, None),
+    (db.Box(1500, 1500, 2000, 2000), db.Box(1400, 1400, 1600, 1600),
+     ("2 pin shapes 8/2 joined by Metal1 8/0", "(1.000, 1.000; 2.000, 2.000)")),
+], ids=["5 nm apart", "touching", "5 nm apart, joined", "corner to corner", "corner to corner, joined"])
+def test_two_pins_side_by_side(table, tmp_path, pin_b, bridge, measured):
+    layout = pin_case(table, ("A", 1250, 1250), ("B", pin_b.center().x, pin_b.center().y), pins=(PIN_A, pin_b),
+                      metal=() if bridge is None else (bridge,))
+    result = judge_layout(layout, tmp_path, inputs=["A", "B"])
+    if measured is None:
+        assert result.returncode == 0, result.stdout + result.stderr
+    else:
+        assert result.returncode == 1, result.stderr
+        assert findings(result) == ["tcase pin.shared at (1.250, 1.250) um: measured " +
+                                    SHARED.format("A and B", *measured)]
+
+
+# B lies left of A, so the finding is at B whichever label comes first in the file
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_shared_place_in_both_orders(table, tmp_path, order):
+    labels = [("A", 1800, 1250), ("B", 1200, 1250)]
+    layout = pin_case(table, *(labels[index] for index in order), pins=(db.Box(1000, 1000, 2000, 1500),))
+    result = judge_layout(layout, tmp_path, inputs=["A", "B"])
+    assert result.returncode == 1, result.stderr
+    assert findings(result) == ["tcase pin.shared at (1.200, 1.250) um: measured " +
+                                SHARED.format("A and B", "one pin shape 8/2", "(1.000, 1.000; 2.000, 1.500)")]
 
 
 # the least value wins in either order
@@ -567,8 +729,8 @@ def test_gate_serves_every_etal_pin(tmp_path):
 def test_gate_fails_on_a_pin_without_access(tmp_path):
     lef = tmp_path / "etal.lef"
     text = (kit.BUILD / "lef/etal.lef").read_text()
-    assert "RECT 0.620 0.440 2.290 0.600 ;" in text
-    lef.write_text(text.replace("RECT 0.620 0.440 2.290 0.600 ;", "RECT 1.000 0.440 1.100 0.600 ;"))
+    assert "RECT 0.615 2.145 1.085 2.355 ;" in text
+    lef.write_text(text.replace("RECT 0.615 2.145 1.085 2.355 ;", "RECT 0.700 2.150 0.800 2.310 ;"))
     result = run_gate("etal_mux2_1", "--lef", lef, "--log", tmp_path / "access.log")
     assert result.returncode == 1, result.stdout + result.stderr
     failed = [line for line in result.stdout.splitlines() if line.endswith("no access point")]

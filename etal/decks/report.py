@@ -67,6 +67,9 @@ def render(table, kit_findings, kit_judged, kit_rows, etal_rows, low, count, foo
         if cells:
             found = sum(1 for finding in kit_findings if finding.rule == rule)
             lines.append(f"| {rule} | {found} | {', '.join(name.removeprefix('sg13g2_') for name in cells)} |")
+    clean = [rule for rule in template.DESCRIPTIONS if not any(finding.rule == rule for finding in kit_findings)]
+    if clean:
+        lines += ["", f"No finding for {', '.join(clean)}."]
 
     flagged = {finding.cell for finding in kit_findings if finding.rule == "interior.nwell_bottom"}
     missing = [name for name in low if name not in flagged]

@@ -23,6 +23,7 @@ DESCRIPTIONS = {
     "interior.nwell_bottom": "lowest NWell edge at the table's value",
     "interior.psd_bottom": "lowest edge of the pSD over NWell at the table's value",
     "pin.metal1": "every signal pin is a label on a pin shape on Metal1",
+    "pin.shared": "no two label names on one pin shape and the Metal1 under it",
     "upper.layers": "nothing on Via1, Metal2 or any layer above",
 }
 UPPER = ("Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5",
@@ -260,27 +261,73 @@ def pin_shapes(geometry, pin):
 def check_pins(geometry, pins):
     metal, pin_region = geometry.region(METAL1), geometry.region(METAL1_PIN)
     whole = db.Box(0, 0, geometry.width, geometry.height)
+    labels = geometry.texts(METAL1_LABEL)
     found = []
     for pin in sorted(pin for pin, kind in pins.items() if kind in SIGNAL_DIRECTIONS):
-        spots = [(x, y) for text, x, y in geometry.texts(METAL1_LABEL) if text == pin]
+        expected = f"label {pin} on a pin shape 8/2 over Metal1 8/0"
+        spots = sorted((x, y) for text, x, y in labels if text == pin)
         if not spots:
-            found.append(geometry.finding("pin.metal1", 0, 0, f"no {pin} label on Metal1 8/25",
-                                          f"label {pin} on a pin shape 8/2 over Metal1 8/0", whole))
+            found.append(geometry.finding("pin.metal1", 0, 0, f"no {pin} label on Metal1 8/25", expected, whole))
             continue
-        problems = []
+        bare, good = [], False
         for x, y in spots:
-            spot = db.Point(x, y)
-            shapes = [piece for piece in pin_region.each() if piece.inside(spot)]
+            shapes = [piece for piece in pin_region.each() if piece.inside(db.Point(x, y))]
             if not shapes:
-                problems.append((x, y, f"{pin} label off every pin shape 8/2"))
+                found.append(geometry.finding("pin.metal1", x, y, f"{pin} label off every pin shape 8/2", expected))
             elif not (db.Region(shapes[0]) - metal).is_empty():
-                problems.append((x, y, f"{pin} pin shape 8/2 not wholly on Metal1 8/0"))
+                bare.append((x, y))
             else:
-                break
-        else:
-            x, y, text = problems[0]
-            found.append(geometry.finding("pin.metal1", x, y, text,
-                                          f"label {pin} on a pin shape 8/2 over Metal1 8/0"))
+                good = True
+        if bare and not good:
+            x, y = bare[0]
+            found.append(geometry.finding("pin.metal1", x, y, f"{pin} pin shape 8/2 not wholly on Metal1 8/0",
+                                          expected))
+    return found
+
+
+def pin_groups(geometry):
+    # merge with minimum coherence, so that shapes meeting only at a corner stay apart
+    pieces = list(db.Region(geometry.polygons(METAL1_PIN)).merged(True, 0).each())
+    metal = list(db.Region(geometry.polygons(METAL1)).merged(True, 0).each())
+    group = list(range(len(pieces)))
+
+    def root(index):
+        while group[index] != index:
+            index = group[index]
+        return index
+
+    for piece in metal:
+        under = [index for index, pin in enumerate(pieces)
+                 if pin.bbox().overlaps(piece.bbox()) and not (db.Region(pin) & db.Region(piece)).is_empty()]
+        for index in under[1:]:
+            group[root(index)] = root(under[0])
+    return pieces, [root(index) for index in range(len(pieces))]
+
+
+def names_text(names):
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + f" and {names[-1]}"
+
+
+def check_shared(geometry):
+    pieces, groups = pin_groups(geometry)
+    members = {}
+    for text, x, y in geometry.texts(METAL1_LABEL):
+        for index, piece in enumerate(pieces):
+            if piece.inside(db.Point(x, y)):
+                members.setdefault(groups[index], set()).add((x, y, text))
+    found = []
+    for root, labels in members.items():
+        names = sorted({text for _, _, text in labels})
+        if len(names) < 2:
+            continue
+        shapes = [piece for index, piece in enumerate(pieces) if groups[index] == root]
+        box = db.Box()
+        for piece in shapes:
+            box += piece.bbox()
+        where = "one pin shape 8/2" if len(shapes) == 1 else f"{len(shapes)} pin shapes 8/2 joined by Metal1 8/0"
+        x, y, _ = min(labels)
+        measured = f"labels {names_text(names)} on {where} over {box_text(box)}"
+        found.append(geometry.finding("pin.shared", x, y, measured, "one label name per pin shape and its Metal1", box))
     return found
 
 
@@ -309,6 +356,7 @@ def judge(geometry, table, pins, upper):
     for check in (check_site, check_rails, check_profile, check_contacts, check_interior):
         found += check(geometry, table)
     found += check_pins(geometry, pins)
+    found += check_shared(geometry)
     found += check_upper(geometry, upper)
     order = list(DESCRIPTIONS)
     return sorted(found, key=lambda finding: (order.index(finding.rule), finding.x, finding.y, finding.measured))

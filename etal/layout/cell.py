@@ -35,6 +35,10 @@ CONTACT_PAD = (260, 160)
 POLY_WIDTH = 130
 METAL_WIDTH = 160
 SHARE_PITCH = 510
+# a node contacted by one device only may be longer, up to where the two diffusions stop overlapping,
+# and a contact-free one shorter, down to the poly space
+SHARE_LONGEST = 810
+SHARE_SHORTEST = 310
 # a wider device's diffusion keeps this far from the gate of a narrower one it shares with (Gat.d)
 POLY_ACTIV_SPACE = 70
 
@@ -303,12 +307,11 @@ def join_shared(recipe):
         if not contact:
             for dev, side in ((left, "right"), (right, "left")):
                 drop_side(dev, side, "its node is shared without a contact")
-            continue
         if left.width == right.width:
             continue
         wide, narrow = (left, right) if left.width > right.width else (right, left)
-        side = "right" if wide is left else "left"
-        drop_side(wide, side, f"its node is contacted by {narrow.name}")
+        if contact:
+            drop_side(wide, "right" if wide is left else "left", f"its node is contacted by {narrow.name}")
         gate = narrow.gate
         if wide is left:
             cut = db.Box(gate.left - POLY_ACTIV_SPACE, wide.activ.bottom, wide.activ.right, wide.activ.top)
@@ -330,12 +333,19 @@ def add_devices(recipe):
 
 
 def check_sharing(recipe):
-    for left, right, _, line in recipe.shared:
+    for left, right, contact, line in recipe.shared:
         if left.model != right.model:
             recipe.fail(line, f"{left.name} and {right.name} are in different rows")
-        if right.x - left.x != SHARE_PITCH:
-            recipe.fail(line, f"{left.name} and {right.name} share diffusion only {SHARE_PITCH} nm apart, "
-                              f"not {right.x - left.x}")
+        pitch = right.x - left.x
+        if not contact:
+            shortest, longest = SHARE_SHORTEST, SHARE_LONGEST
+        elif left.width != right.width:
+            shortest, longest = SHARE_PITCH, SHARE_LONGEST
+        else:
+            shortest = longest = SHARE_PITCH
+        if not shortest <= pitch <= longest:
+            allowed = f"{shortest} nm apart" if shortest == longest else f"{shortest} to {longest} nm apart"
+            recipe.fail(line, f"{left.name} and {right.name} share diffusion only {allowed}, not {pitch}")
         if left.nets[2] != right.nets[0]:
             recipe.fail(line, f"{left.name} right net {left.nets[2]} differs from "
                               f"{right.name} left net {right.nets[0]}")

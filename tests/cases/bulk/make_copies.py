@@ -17,16 +17,17 @@ SCHEMATIC = kit.PROJECT / f"cells/{CELL}/{CELL}.spice"
 OUT = kit.BUILD / "bulk"
 COPIES = ("bulk_signal",)
 
-# the output PMOS P5 (activ 3.795 to 4.605 by 2.060 to 3.180 um) gets an NWell island of its own, tied through
-# an ntap under the X pin's Metal1 (4.325 to 4.585 um), so its bulk is X in layout and schematic alike
-CLEAN_NWELL = db.Box(-240, 1750, 5040, 4170)
-ISLAND = db.Box(3700, 1750, 5040, 3250)
-CUT = db.Box(3650, 1700, 5100, 3300)
-NTAP = db.Box(4330, 1800, 4580, 1960)
-NTAP_CONTACT = db.Box(4375, 1800, 4535, 1960)
-PSD_HOLE = db.Box(4300, 1700, 4610, 2000)
-P5_CLEAN = "XP5 X XN VDD VDD sg13_lv_pmos"
-P5_SIGNAL = "XP5 X XN VDD X sg13_lv_pmos"
+# the select inverter's PMOS P1 (gate at 0.560 um, a strip of its own from 0.155 to 0.965 um) gets an NWell island
+# of its own up to 1.105 um, in the gap before the next strip, tied through an ntap under the S pin's Metal1 right
+# of its poly contact (0.920 to 1.080 um), so its bulk is S in layout and schematic alike
+CLEAN_NWELL = db.Box(-240, 1750, 4560, 4170)
+ISLAND = db.Box(-240, 1750, 1105, 3250)
+CUT = db.Box(-300, 1700, 1155, 3300)
+NTAP = db.Box(920, 2170, 1080, 2330)
+NTAP_CONTACT = db.Box(920, 2170, 1080, 2330)
+PSD_HOLE = db.Box(900, 2100, 1100, 2400)
+P1_CLEAN = "XP1 SN S VDD VDD sg13_lv_pmos"
+P1_SIGNAL = "XP1 SN S VDD S sg13_lv_pmos"
 
 
 def read(path):
@@ -63,9 +64,9 @@ def bulk_signal(layout):
 
 
 def bulk_signal_schematic(text):
-    if text.count(P5_CLEAN) != 1:
-        raise ValueError(f"{SCHEMATIC} has no line {P5_CLEAN!r}; the schematic changed, so revise this copy")
-    return f"* bulk_signal copy of {CELL}, written by {MADE_BY}\n" + text.replace(P5_CLEAN, P5_SIGNAL)
+    if text.count(P1_CLEAN) != 1:
+        raise ValueError(f"{SCHEMATIC} has no line {P1_CLEAN!r}; the schematic changed, so revise this copy")
+    return f"* bulk_signal copy of {CELL}, written by {MADE_BY}\n" + text.replace(P1_CLEAN, P1_SIGNAL)
 
 
 def write(layout, path):

@@ -13,6 +13,8 @@
 | pin.metal1 | 1 | sdfbbp_1 |
 | upper.layers | 4 | sdfbbp_1 |
 
+No finding for site.height, site.width, site.origin, rail.vss, rail.vdd, profile.activ, tap.contacts, pin.shared.
+
 The rule table lists 12 kit cells whose NWell lies below the majority's 1.750 um. Every one of them is among the interior.nwell_bottom findings.
 
 ## Metal2 track access
@@ -21,20 +23,20 @@ A pin counts a placement when a single-cut DEFAULT Via1 of the technology LEF (M
 
 | cell | pin | placements |
 | --- | --- | --- |
-| etal_fa_1 | A | 2 of 14 (R0 at offset 4, MY at offset 6) |
-| etal_fa_1 | B | 2 of 14 (R0 at offset 0, MY at offset 3) |
-| etal_fa_1 | CI | 2 of 14 (R0 at offset 5, MY at offset 5) |
-| etal_fa_1 | CO | 2 of 14 (R0 at offset 2, MY at offset 1) |
-| etal_fa_1 | S | 2 of 14 (R0 at offset 3, MY at offset 0) |
+| etal_fa_1 | A | 14 of 14 (R0 at offset 0 1 2 3 4 5 6, MY at offset 0 1 2 3 4 5 6) |
+| etal_fa_1 | B | 12 of 14 (R0 at offset 0 1 2 3 4 5, MY at offset 0 1 2 4 5 6) |
+| etal_fa_1 | CI | 14 of 14 (R0 at offset 0 1 2 3 4 5 6, MY at offset 0 1 2 3 4 5 6) |
+| etal_fa_1 | CO | 14 of 14 (R0 at offset 0 1 2 3 4 5 6, MY at offset 0 1 2 3 4 5 6) |
+| etal_fa_1 | S | 14 of 14 (R0 at offset 0 1 2 3 4 5 6, MY at offset 0 1 2 3 4 5 6) |
 | etal_fam_1 | A | 14 of 14 (R0 at offset 0 1 2 3 4 5 6, MY at offset 0 1 2 3 4 5 6) |
 | etal_fam_1 | B | 12 of 14 (R0 at offset 0 2 3 4 5 6, MY at offset 1 2 3 4 5 6) |
 | etal_fam_1 | CI | 14 of 14 (R0 at offset 0 1 2 3 4 5 6, MY at offset 0 1 2 3 4 5 6) |
 | etal_fam_1 | CO | 12 of 14 (R0 at offset 0 1 2 4 5 6, MY at offset 0 1 2 3 4 6) |
 | etal_fam_1 | S | 14 of 14 (R0 at offset 0 1 2 3 4 5 6, MY at offset 0 1 2 3 4 5 6) |
-| etal_mux2_1 | A0 | 2 of 14 (R0 at offset 5, MY at offset 6) |
-| etal_mux2_1 | A1 | 2 of 14 (R0 at offset 2, MY at offset 2) |
-| etal_mux2_1 | S | 0 of 14 (R0 none, MY none) |
-| etal_mux2_1 | X | 2 of 14 (R0 at offset 3, MY at offset 1) |
+| etal_mux2_1 | A0 | 4 of 14 (R0 at offset 4 5, MY at offset 0 1) |
+| etal_mux2_1 | A1 | 6 of 14 (R0 at offset 1 2 3, MY at offset 2 3 4) |
+| etal_mux2_1 | S | 6 of 14 (R0 at offset 0 1 6, MY at offset 4 5 6) |
+| etal_mux2_1 | X | 14 of 14 (R0 at offset 0 1 2 3 4 5 6, MY at offset 0 1 2 3 4 5 6) |
 
 Kit signal pins by the number of the 14 placements they serve:
 
