@@ -3,9 +3,17 @@ STAGE = $(PYTHON) -m etal.stage
 SIGNOFF ?= signoff
 
 CELLS = $(sort $(notdir $(wildcard cells/*)))
+# row cells are the library; a test case outside the rows says row = false in its metadata
+ROW_CELLS = $(sort $(notdir $(patsubst %/,%,$(dir $(shell grep -L '^row = false' cells/*/*.toml)))))
+TEST_CELLS = $(filter-out $(ROW_CELLS),$(CELLS))
 NPROC = $(shell nproc)
 
-.PHONY: all rules cells lef extract lib lib-typ lib-slow verilog block decks template bulk diffusion access kit-report views \
+# klayout-pex extracts the test cases outside the rows; it runs on Python 3.12
+KPEX_PYTHON ?= $(firstword $(wildcard /root/.pyenv/versions/3.12.*/bin/python3.12) $(shell command -v python3.12))
+KPEX = build/kpex/venv/bin/kpex
+
+.PHONY: all rules cells lef extract lib lib-typ lib-slow verilog block decks template bulk diffusion restoration swing \
+	access kit-report views \
 	install pytest levels signoff test stages clean
 
 all: rules cells lef extract lib verilog block decks
@@ -19,8 +27,15 @@ cells:
 lef:
 	$(PYTHON) -m etal.views.lef
 
-extract:
-	$(SIGNOFF) extract signoff/etal.toml $(CELLS)
+extract: $(KPEX)
+	$(SIGNOFF) extract signoff/etal.toml $(ROW_CELLS)
+	$(PYTHON) -m etal.pex $(TEST_CELLS)
+
+$(KPEX):
+	$(if $(KPEX_PYTHON),,$(error no Python 3.12 for klayout-pex; set KPEX_PYTHON))
+	rm -rf build/kpex/venv
+	$(KPEX_PYTHON) -m venv build/kpex/venv
+	build/kpex/venv/bin/pip install --quiet --no-cache-dir --disable-pip-version-check klayout-pex==0.6.12
 
 lib:
 	$(PYTHON) -m etal.characterise
@@ -44,7 +59,7 @@ block:
 verilog:
 	$(PYTHON) -m etal.views.verilog
 
-decks: template bulk diffusion access kit-report
+decks: template bulk diffusion restoration access swing kit-report
 
 # the template deck on every etal cell, with the Metal2 access figures
 template:
@@ -57,6 +72,14 @@ bulk:
 # the pins on a source or drain of every etal cell against their declared diffusion inputs
 diffusion:
 	$(foreach cell,$(CELLS),$(PYTHON) -m etal.decks diffusion build/gds/$(cell).gds &&) true
+
+# every output of every row cell driven by a complementary stage
+restoration:
+	$(foreach cell,$(ROW_CELLS),$(PYTHON) -m etal.decks restoration build/gds/$(cell).gds &&) true
+
+# output levels on the extracted netlists over every ordered pair of input vectors, test cases included
+swing:
+	$(PYTHON) benches/swing.py
 
 # OpenROAD pin access of every etal cell at each site offset in R0 and MY
 access:
@@ -97,7 +120,7 @@ stages:
 	$(STAGE) characterise $(MAKE) --no-print-directory extract lib-typ
 	$(STAGE) block+slow $(MAKE) --no-print-directory -j2 block lib-slow
 	$(STAGE) verilog $(MAKE) --no-print-directory verilog
-	$(STAGE) decks $(MAKE) --no-print-directory template bulk diffusion access
+	$(STAGE) decks $(MAKE) --no-print-directory template bulk diffusion restoration access swing
 	$(STAGE) tests $(MAKE) --no-print-directory pytest
 	$(STAGE) signoff $(MAKE) --no-print-directory signoff
 

@@ -41,6 +41,7 @@ class Cell:
     power: str
     ground: str
     functions: dict
+    restored: dict
 
 
 # cell data
@@ -66,8 +67,10 @@ def load_cell(name):
     power, ground = having("power"), having("ground")
     if len(power) != 1 or len(ground) != 1:
         raise SimulationError("needs exactly one power and one ground pin")
-    return Cell(name, netlist, ports, having("input"), having("output"),
-                power[0], ground[0], dict(data.get("function", {})))
+    outputs = having("output")
+    restored = data.get("restored", {})
+    return Cell(name, netlist, ports, having("input"), outputs, power[0], ground[0], dict(data.get("function", {})),
+                {output: bool(restored.get(output, True)) for output in outputs})
 
 
 def subckt_ports(netlist, name):
@@ -230,6 +233,9 @@ def judge(cell, corner, levels):
     for output, wanted in expected(cell).items():
         high, low = extremes(levels[output], wanted)
         passed = (high is None or high[0] >= vdd * (1 - SWING)) and (low is None or low[0] <= vdd * SWING)
+        # an output that is not meant to be restored is reported, not judged
+        if not cell.restored[output]:
+            passed = None
         rows.append({
             "cell": cell.name, "corner": corner, "output": output,
             "high": high and (high[0], label(table[high[1]])),
@@ -259,6 +265,10 @@ def bench(name, corner):
     return judge(cell, corner, levels), None
 
 
+def result_text(passed):
+    return "reported" if passed is None else "pass" if passed else "FAIL"
+
+
 def show(rows):
     print(f"{'cell':12} {'corner':16} {'output':6} {'lowest high/mV':>14}  {'vector':14} "
           f"{'highest low/mV':>14}  {'vector':14} result")
@@ -266,7 +276,7 @@ def show(rows):
         high = row["high"] or (float("nan"), "-")
         low = row["low"] or (float("nan"), "-")
         print(f"{row['cell']:12} {row['corner']:16} {row['output']:6} {high[0] * 1e3:14.3f}  {high[1]:14} "
-              f"{low[0] * 1e3:14.3f}  {low[1]:14} {'pass' if row['passed'] else 'FAIL'}")
+              f"{low[0] * 1e3:14.3f}  {low[1]:14} {result_text(row['passed'])}")
 
 
 def all_cells():
@@ -297,7 +307,7 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
     if errors:
         return 2
-    return 0 if all(row["passed"] for row in rows) else 1
+    return 0 if all(row["passed"] is not False for row in rows) else 1
 
 
 if __name__ == "__main__":

@@ -13,12 +13,13 @@ Each cell is drawn dense. Neighbours on one net share diffusion, a series node t
    etal_mux2_1     10              9              4.32
    etal_fa_1       25              19             9.12
    etal_fam_1      (not drawn)     20             9.60
+   case_fa12       (not drawn)     12             5.76
    sg13g2_xor2_1                   8              3.84
    sg13g2_xnor2_1                  8              3.84
    sg13g2_mux2_1                   10             4.80
    ==============  ==============  =============  ===========
 
-The etal widths are those of the recipes in cells/, the kit's those of sg13g2_stdcell.lef. Before is the layout with 0.50 µm and 0.75 µm internal devices, each in a diffusion island of its own or shared in pairs (2026-12-20), after the dense redraw (2026-12-21). etal_mux2_1 is at the floor of 9 sites that its topology allows. etal_fa_1 misses the redraw's target of 18 sites by one, for the reason given in its section.
+The etal widths are those of the recipes in cells/, the kit's those of sg13g2_stdcell.lef. Before is the layout with 0.50 µm and 0.75 µm internal devices, each in a diffusion island of its own or shared in pairs (2026-12-20), after the dense redraw (2026-12-21). etal_mux2_1 is at the floor of 9 sites that its topology allows. etal_fa_1 misses the redraw's target of 18 sites by one, for the reason given in its section. case_fa12 is a test case outside the rows and no library cell.
 
 The etal widths are those of the recipes in cells/, the kit's those of sg13g2_stdcell.lef.
 
@@ -234,6 +235,132 @@ CON and SN must join their NMOS and PMOS diffusions and reach gates in other col
 
 The input bars and the outputs widen where the join tracks leave room, down to 1.27 µm (A at 0.94 to 1.53 and 4.25 to 4.65 µm, CI, CO and S over their whole span) or up to 2.51 µm (B at 1.13 to 1.53 and 4.25 to 4.65 µm), so that a Via1 fits on them. The cell is 20 sites wide (9.60 µm). Every device column sits at the contacted pitch of 0.51 µm, also at the contact-free nodes, because each input column carries its own poly contact in the channel.
 
+case_fa12
+---------
+
+case_fa12 is the reduced-swing test case of the restoration deck and the swing bench, not a library cell. It is the full adder of "A low-power 12-transistor full adder built from six 2-transistor GDI multiplexers" (sections II to IV), built from six GDI cells of one NMOS and one PMOS each. Both gates of a cell take its select G, the PMOS source takes the input P and the NMOS source the input N, and the joined drains give G' · P + G · N. As in every etal cell, the NMOS bulks are on VSS and the PMOS bulks on VDD, so a cell that passes a 1 through its NMOS or a 0 through its PMOS loses a threshold. Every device is 0.42 µm wide with one finger. No output is restored, and the restoration deck must flag both.
+
+Our copy of the paper lacks the block diagram (Fig. 4) and the per-cell logic table (Table II), so the connection below is reconstructed from the text. Table I gives XOR as four transistors, an inverter that makes B' and a cell with G = A, P = B and N = B', and XNOR likewise with P = B' and N = B. Two such gates, a sum cell and a carry cell make the six cells and twelve transistors that section III counts, so the XOR and the XNOR each keep their own inverter of B. With one inverter shared, five cells and ten transistors would remain.
+
+Section IV states that every select is connected directly to an input signal. That cannot hold for a circuit built from Table I's gates. A search over every network of six GDI cells whose selects are all A, B or CI, run with a short script while the case was drawn and not kept in the repository, found 48 networks that give both S and CO, but none of them contains an inverter or a two-input XOR or XNOR, and each passes S through three devices in series. The sum cell is selected by CI, and the carry cell must be selected by the XOR output X, which is itself a pass-transistor level (design review R13). When X is low, A equals B, so either input can feed the carry cell's PMOS. A is used, because it reaches the carry cell on the poly track over the PMOS row.
+
+::
+
+   BN1 = not B          BN2 = not B
+   X   = A ? BN1 : B    (A xor B)
+   XN  = A ? B : BN2    (A xnor B)
+   S   = CI ? XN : X
+   CO  = X ? CI : A
+
+.. table:: case_fa12 devices
+
+   ======  ====  =====  ====  ======  ======
+   device  type  drain  gate  source  W (µm)
+   ======  ====  =====  ====  ======  ======
+   XN1     nmos  BN1    B     VSS     0.42
+   XP1     pmos  BN1    B     VDD     0.42
+   XN2     nmos  BN2    B     VSS     0.42
+   XP2     pmos  BN2    B     VDD     0.42
+   XN3     nmos  X      A     BN1     0.42
+   XP3     pmos  X      A     B       0.42
+   XN4     nmos  XN     A     B       0.42
+   XP4     pmos  XN     A     BN2     0.42
+   XN5     nmos  S      CI    XN      0.42
+   XP5     pmos  S      CI    X       0.42
+   XN6     nmos  CO     X     CI      0.42
+   XP6     pmos  CO     X     A       0.42
+   ======  ====  =====  ====  ======  ======
+
+Logic and threshold losses
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table gives, for each input vector, the logic value of every node and the device that drives each output. An NMOS that passes a 1 stops near vdd − Vtn, with body effect because its bulk is on VSS, and a PMOS that passes a 0 stops near \|Vtp\|. A device whose gate is itself a degraded level stops one threshold further from the rail. X is degraded at A = 0, B = 0 (XP3 passes B = 0, so X is near \|Vtp\|) and at A = 1, B = 0 (XN3 passes BN1 = 1, so X is near vdd − Vtn). XN is degraded at A = 0, B = 1 and at A = 1, B = 1 in the same way. S and CO match S = A xor B xor CI and CO = majority(A, B, CI) in all eight vectors. The check was also run as a short script over the same switch-level model.
+
+.. table:: case_fa12 logic and levels
+
+   ==========  ===  ==  ==  ===========================  ==  ==========================================
+   A B CI      X    XN  S   S from                       CO  CO from
+   ==========  ===  ==  ==  ===========================  ==  ==========================================
+   0 0 0       0    1   0   XP5 passes X, \|Vtp\|        0   XP6 with gate X at \|Vtp\|, 2 \|Vtp\|
+   0 0 1       0    1   1   XN5 passes XN, vdd − Vtn     0   XP6 as above, against XN6 passing CI = 1
+   0 1 0       1    0   1   XP5 passes X, full           0   XN6 passes CI = 0, full
+   0 1 1       1    0   0   XN5 passes XN, \|Vtp\|       1   XN6 passes CI = 1, vdd − Vtn
+   1 0 0       1    0   1   XP5 passes X, vdd − Vtn      0   XN6 passes CI = 0, against XP6 near its threshold
+   1 0 1       1    0   0   XN5 passes XN, full          1   XN6 with gate X at vdd − Vtn, vdd − 2 Vtn
+   1 1 0       0    1   0   XP5 passes X, \|Vtp\|        1   XP6 passes A = 1, full
+   1 1 1       0    1   1   XN5 passes XN, vdd − Vtn     1   XP6 passes A = 1, full
+   ==========  ===  ==  ==  ===========================  ==  ==========================================
+
+S is full in two vectors and one threshold off in the other six. It never loses more, because its select is an input, so a degraded X or XN passes through unchanged. CO is full at 010, 110 and 111, loses one Vtn at 011, and loses two thresholds at 000 and 001 (low) and at 101 (high). At 001 XN6, held partly on by X near \|Vtp\|, pulls against XP6, and at 100 XN6 pulls against XP6, which X near vdd − Vtn holds near its threshold with its source on A = 1. CO also keeps its history. After 101 → 001 the source of XP6 falls to 0, but its gate only falls to \|Vtp\|. CO, near vdd − 2 Vtn, is then less than \|Vtp\| above that gate, so XP6 hardly conducts and CO keeps most of its 1. The hand check of design review R13 covers one Vtn on the high side. This reconstruction loses two on the high side as well, at 101. No two-device XOR avoids it, because X is high at 01 and at 10, and in one of them the select is 1 and the NMOS passes the 1.
+
+Stick diagram
+~~~~~~~~~~~~~
+
+Read left to right, with gates in capitals and nodes in brackets, the NMOS row is::
+
+   [X] A [BN1] B [VSS] B [BN2] | [B] A [XN] CI [S] | [CI] X [CO]
+
+and the PMOS row, whose first strip lies one column further right, is::
+
+   [BN1] B [VDD] B [BN2] A [XN] | [B] A [X] CI [S] | [A] X [CO]
+
+The shift makes the two B inverters straight columns that share their rail node, and leaves XN3 alone in its column under a free stretch of the PMOS row and XP4 alone over the gap in the NMOS row. The second strip holds the XN and X cells' inputs and the sum cell. Its B node is one Metal1 column for XN4 and XP3, and its S node another. The sum cell's inputs, XN below and X above, are enclosed between these two columns, so XN leaves under the NMOS row and X over the PMOS row. The carry cell is a column of its own.
+
+.. table:: Gate columns of case_fa12, with the node to the right of each column (N / P)
+
+   ==========  ===========  ==========  =================================================
+   x (µm)      devices      gate N / P  node to the right
+   ==========  ===========  ==========  =================================================
+   0.575       XN3          A / –       BN1 / – (X at 0.32 on the left)
+   1.085       XN1, XP1     B / B       rail / rail (BN1 at 0.83 on the left)
+   1.595       XN2, XP2     B / B       BN2 / BN2, end of NMOS strip 1
+   2.105       XP4          – / A       – / XN, end of PMOS strip 1
+   2.36, 2.80  gap                      XN column, X column
+   3.635       XN4, XP3     A / A       XN / X (B at 3.38 on the left)
+   4.145       XN5, XP5     CI / CI     S / S, end of strip 2
+   5.185       XN6, XP6     X / X       CO / CO (CI / A at 4.93 on the left)
+   ==========  ===========  ==========  =================================================
+
+.. table:: Tracks of case_fa12
+
+   ========  ======  ========  =========================================================
+   track     y (µm)  layer     nets, with their x span in µm
+   ========  ======  ========  =========================================================
+   under     0.315   GatPoly   X 0.18 to 5.185
+   bottom    0.52    Metal1    X 0.18 to 0.32, XN 2.36 to 3.89
+   x cut     1.50    GatPoly   A 0.53 to 0.575, X contact at 2.80
+   ci run    1.60    GatPoly   CI 4.145 to 4.79, contact at 4.79
+   b run     2.00    GatPoly   B 1.085 to 3.24, contact at 3.24
+   top       3.26    Metal1    X 2.80 to 3.89, A contact at 4.70
+   over      3.465   GatPoly   A 0.53 to 4.70
+   ========  ======  ========  =========================================================
+
+X runs from XN3's node at the left end down to a contact at 0.18 µm and in poly under the NMOS row to the carry cell's gate column. The enclosed X node of the sum cell goes up to the top track, left to 2.80 µm, down through the gap in the PMOS row, where it crosses the B run in Metal1, and in poly from the x cut down to the under track. XN goes down from XP4's node at 2.36 µm as a full strap through the gap in the NMOS row and along the bottom track to the enclosed XN node. A rises from XN3's gate at 0.53 µm, beside the PMOS row, and runs over it in poly to XP4, XP3 (and so XN4) and a contact on the carry cell's A node. The B run joins both inverter gates in the channel and ends on the B column. CI runs in poly from its gate column under the S column to a contact on the carry cell's CI node. The S and CO columns are drawn at wire width rather than as full straps, so that this contact fits between them. Every pin is a Metal1 plate on which a Via1 fits: A 4.25 to 5.15 µm on the top track, B 3.30 to 3.80 µm at 1.30 to 1.51 µm, CI 4.66 to 5.18 µm at 1.45 to 1.71 µm, S 3.96 to 4.48 µm at 2.25 to 2.46 µm, and CO 4.66 to 5.67 µm at 2.00 to 2.21 µm. The template deck finds a Via1 on a Metal2 track for A and CO in 14 of 14 placements, for B in 10, S in 8 and CI in 6.
+
+The cell is 12 sites wide (5.76 µm). Each row graph has six nets of odd degree (BN2, X, B, S, CO and CI below, BN1, B, XN, S, CO and A above), so each row needs three strips, and the floor by the rule of design review R15 is 3 × 0.30 + 6 × 0.51 + 2 × 0.21 = 4.38 µm, 10 sites. The two further sites go to the gaps that XN and X need to pass the rows. The inverters' rail node cuts both outer Metal1 tracks, so A and X can pass the first strips only in poly under and over the rows, and B's run must stay in the channel. X must then cross the B run in Metal1, which takes a gap of three columns in the PMOS row beside the column that carries XN down. No arrangement in 10 or 11 sites that routes was found, by hand or with a small grid router.
+
+Output levels of case_fa12
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+case_fa12 is outside the rows, so ``signoff extract`` does not serve it. ``python -m etal.pex case_fa12`` extracts it with klayout-pex 0.6.12 (its 2.5D engine, coupling capacitance only) into build/extracted/case_fa12.spice. klayout-pex's own comparison reports no match against the schematic, so etal.pex compares the extracted devices and nets with cells/case_fa12/case_fa12.spice through KLayout's netlist comparer and stops if they differ. ``make extract`` runs it, and installs klayout-pex into a Python 3.12 environment under build/kpex/ when it is missing.
+
+The swing bench, described below, steps the extracted netlist through every ordered pair of input vectors at both corners.
+
+.. table:: Levels of case_fa12 on its klayout-pex netlist, from ``$PYTHON_EXE benches/swing.py --cell case_fa12`` run on 2026-12-21
+
+   ======  ===============  ==============  ===========  =============  ===========
+   output  corner           highest 0 (mV)  after        lowest 1 (mV)  after
+   ======  ===============  ==============  ===========  =============  ===========
+   S       typ_1p20V_25C    484.8           010 → 000    733.2          101 → 111
+   S       slow_1p08V_125C  499.5           010 → 011    579.6          000 → 100
+   CO      typ_1p20V_25C    778.8           101 → 001    609.3          100 → 101
+   CO      slow_1p08V_125C  711.1           101 → 001    486.4          100 → 101
+   ======  ===============  ==============  ===========  =============  ===========
+
+Over both corners, S separates by 80 mV (highest 0 499.5 mV and lowest 1 579.6 mV, both at slow_1p08V_125C). CO does not separate. Its highest 0, 778.8 mV at typ_1p20V_25C after 101 → 001, lies 292 mV above its lowest 1, 486.4 mV at slow_1p08V_125C after 100 → 101, and the two overlap at each corner alone as well. Both extremes of CO come from the history case described above, and the 0 is worse at the typical corner than at the slow one, as design review R13 found. No stated swing could pass signoff's logic check, so case_fa12 stays a test case outside [library], with these overlapping levels.
+
+The levels were checked against the model's own thresholds with body effect. A device of 0.42 µm with its source at the level where it stops and its bulk on its rail has, at the typical and the slow corner, Vtn of 0.527 V and 0.530 V (an NMOS passing a 1 stops at 0.674 V and 0.550 V) and \|Vtp\| of 0.522 V and 0.511 V (a PMOS passing a 0 stops there), from the model's vth at the DC operating point. S, whose select is an input, loses 0.89 and 0.94 of one Vtn on its high side and sits at 0.93 and 0.98 of one \|Vtp\| on its low side. CO's low side, whose PMOS takes its gate from X, sits at 1.49 and 1.39 \|Vtp\|, more than one threshold and less than two. CO's high side is at 609.3 mV and 486.4 mV, a loss of 1.1 Vtn, less than the two that the device-level reading above suggests. Where within the 6 ns of a vector that level is reached was not analysed further. tests/test_swing.py holds S to within 25 % of one threshold on each side and CO's low side between 1.2 and 2 \|Vtp\|, at both corners.
+
 Output levels
 -------------
 
@@ -268,6 +395,15 @@ Each cell is stepped through every input vector in binary order with 100 ps inpu
    ===========  ===============  ======  ================  ================  ====
 
 Every sampled level is within 21 µV of its rail at both corners.
+
+Swing on extracted netlists
+---------------------------
+
+``$PYTHON_EXE benches/swing.py`` simulates each cell's netlist with its wiring capacitance, as ``signoff extract`` writes it for a row cell (build/extracted/NAME.spice), at typ_1p20V_25C and slow_1p08V_125C. The inputs step through a sequence in which every input vector follows every other one exactly once (an Euler circuit of the complete directed graph of the vectors, 57 vectors for three inputs), each held for 6 ns, signoff's step for a cell without Liberty, with 100 ps edges. Every output is sampled 10 ps before the next edge. CO drives the carry input of a second copy of the cell whose other inputs follow the same sources, as in a ripple chain, and every other output drives 5 fF.
+
+For each output and corner the bench prints the lowest level where a 1 is expected and the highest where a 0 is, each with the transition that left it, and then the envelope over both corners. An output that the metadata marks as restored passes when every 1 is within 10 % of vdd of VDD and every 0 within 10 % of vdd of VSS, the margin of signoff's logic check. The other outputs are reported, never judged. The bench exits 0, 1 when a restored output misses its rails, and 2 when a netlist or metadata file is missing or ngspice fails. ``make`` runs it on every cell in every CI run.
+
+Every restored output of etal_mux2_1, etal_fa_1 and etal_fam_1 reaches its rails within 0.1 mV at both corners on the extracted netlists (``$PYTHON_EXE benches/swing.py`` on 2026-12-21).
 
 Carry ripple
 ------------

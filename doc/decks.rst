@@ -1,7 +1,7 @@
 Decks
 =====
 
-A deck is a module under etal/decks/ with one entry point, ``python -m etal.decks DECK FILE [options]``. It reads the rule table, the layout and, where it needs them, the metadata and the LEF, prints one line per finding and a summary, writes a KLayout report database for the marker browser and exits with 0 when clean, 1 on findings and 2 when it can't run. Release 0.1 holds the template, bulk and diffusion-input decks described here.
+A deck is a module under etal/decks/ with one entry point, ``python -m etal.decks DECK FILE [options]``. It reads the rule table, the layout and, where it needs them, the metadata and the LEF, prints one line per finding and a summary, writes a KLayout report database for the marker browser and exits with 0 when clean, 1 on findings and 2 when it can't run. Release 0.1 holds the template, bulk and diffusion-input decks, and release 0.2 adds the restoration deck.
 
 Template deck
 -------------
@@ -240,7 +240,7 @@ The twelve interior.nwell_bottom cells are exactly the twelve that the rule tabl
 Device extraction
 -----------------
 
-The bulk and diffusion-input decks read their devices and nets from etal/extract.py, which runs klayout.db's LayoutToNetlist over one cell (a RecursiveShapeIterator from that cell) with the derivations of the kit's LVS deck (libs.tech/klayout/tech/lvs, general_derivations.lvs, mos_extraction.lvs and general_connections.lvs). Layers that a file does not hold are empty.
+The bulk, diffusion-input and restoration decks read their devices and nets from etal/extract.py, which runs klayout.db's LayoutToNetlist over one cell (a RecursiveShapeIterator from that cell) with the derivations of the kit's LVS deck (libs.tech/klayout/tech/lvs, general_derivations.lvs, mos_extraction.lvs and general_connections.lvs). Layers that a file does not hold are empty.
 
 .. table:: Derived layers
 
@@ -365,3 +365,116 @@ On 2026-12-20 both decks ran in library mode over the 84 cells of sg13g2_stdcell
    =========  ==========================================  ==============
 
 Each figure spans six runs of one process on an 8-core AMD EPYC machine that other jobs kept at a load average of 15 to 19, and CPU time was within 0.2 s of wall time. The extraction runs LayoutToNetlist without worker threads (threads = 0). With one worker thread the bulk and diffusion-input runs took 20 to 22 s at that load for 7 to 10 s of CPU, because every step of a small cell was handed to the thread and waited for it.
+
+Restoration deck
+----------------
+
+``python -m etal.decks restoration FILE`` judges that every output pin of every row cell in a GDS is driven by a complementary stage, the rule of finding R14 in the design review. The output pins are those of cells/NAME/NAME.toml or, in library mode, of the kit LEF, and inout pins are not judged. The deck reads the devices and nets from etal/extract.py, or from a SPICE netlist with ``--netlist``, and writes its report database to build/decks/restoration/STEM.lyrdb by default.
+
+The channel graph has a node for each net and an edge from source to drain for each MOS. Gates play no part, and a device whose source and drain are one net (a MOS capacitor) is left out because it joins nothing. For each output the graph is cut at VDD, VSS and the output's own net, and every connected part that holds a device with a terminal on the output is judged.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 56 26
+
+   * - rule
+     - requirement
+     - place of the finding
+   * - restore.channel
+     - Every part that touches the output touches exactly one rail, holds only PMOS if that rail is VDD or only NMOS if it is VSS, and holds no net of another signal pin. A part that breaks several clauses is one finding.
+     - the output's lowest-left label
+   * - restore.rail
+     - At least one part touches VDD and at least one touches VSS. Each rail that no part reaches is one finding.
+     - the output's lowest-left label
+
+Inverters, NAND and NOR stacks, AOI and OAI stages and three-state stages pass, because each of their parts is of one kind on one rail. An output on a transmission gate or a GDI pass stage fails, and so does an inverter whose output reaches a second stage's output through one device, or a full adder whose S and CO share a part through CI. A tie cell drives its output from one rail only and fails restore.rail.
+
+.. table:: Options
+
+   ================  ==============================================================================
+   option            meaning
+   ================  ==============================================================================
+   FILE              GDS holding the row cells, which may be left out when --netlist is given
+   --netlist PATH    SPICE netlist judged in place of the extraction
+   --cell NAME       judge only this row cell, or this subcircuit of the netlist
+   --library         library mode: findings are reported and the exit code is 0
+   --lef LEF         LEF giving the pins of a cell that has no metadata (the kit's in library mode)
+   --rules TOML      rule table, default build/tech/sg13g2_rules.toml, read only with FILE
+   --lyrdb OUT       report database, default build/decks/restoration/STEM.lyrdb
+   --cells DIR       folder of the metadata NAME/NAME.toml, default cells
+   ================  ==============================================================================
+
+The netlist can be the one that ``signoff extract`` writes (build/extracted/NAME.spice), a schematic under cells/, or a test case. Its calls of sg13_lv_nmos, sg13_lv_pmos, sg13_hv_nmos and sg13_hv_pmos are the devices, capacitors are skipped, and calls of subcircuits that the file defines are flattened. With FILE, the subcircuit named after each row cell is judged and the findings are placed at the layout's labels. Without FILE, every subcircuit that no other subcircuit calls is judged, or the one that --cell names. A netlist has no places, so such a finding is placed at ``pin NAME`` and its devices are named by model and element name (sg13_lv_nmos XN6). Pins and rails are found by net name, without regard to case.
+
+Output
+~~~~~~
+
+Each finding is one line, followed by one summary line::
+
+   etal_mux2_1 restore.channel at (3.700, 2.085) um: measured part on no rail, NMOS and PMOS, pin A0, through net A0 with sg13_lv_nmos at (1.650, 0.950), sg13_lv_pmos at (1.650, 2.830) um, expected part on one rail, PMOS only on VDD or NMOS only on VSS, no pin
+   etal_mux2_1 restore.rail at (3.700, 2.085) um: measured no part on VDD, expected a part on VDD
+   restoration: 1 cells judged, 1 outputs, 4 findings in 1 cells (restore.channel 2, restore.rail 2)
+
+A restore.channel finding gives the rails that the part touches, its kinds of device, the signal pins on its nets, its nets by label (unlabelled nets are counted) and its devices with their gate centres. The findings are printed in the order of the rules table, then by place, then by the first device of the part. The devices of a layout are ordered by gate centre, and those of a netlist by element name, so the order of the lines in a netlist does not change the output.
+
+.. table:: Exit codes
+
+   ====  ========================================================================================
+   code  meaning
+   ====  ========================================================================================
+   0     no finding, or library mode
+   1     one finding or more
+   2     can't run: the cases of the bulk deck for FILE and the rule table, neither FILE nor a
+         netlist, a cell with neither metadata nor LEF macro, rail pins other than VDD and VSS, a
+         signal pin or rail with no label on Metal1 or Metal2 (with no net of its name in a
+         netlist), an output that has no label in the layout that places a netlist's findings, a
+         netlist that is missing or can't be read or lacks the subcircuit, any element of a
+         netlist other than a kit MOS or a capacitor (a resistor, a diode, an M card of another
+         model, a call to a subcircuit that the file does not define), or any other exception
+   ====  ========================================================================================
+
+Broken copy and test cases
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+tests/cases/restoration/make_copies.py writes build/restoration/unrestored/etal_mux2_1.gds, and with ``--out`` it writes the copy to a given path, which the fault uses. It removes the output stage of etal_mux2_1 (N4, P4, N5 and P5): the two diffusion strips right of the transmission gates, their two gate columns, the contacts on them, the Metal1 of XN and the rail straps to the stage. M's Metal1 bar over the PMOS row is then carried on to the top of X's Metal1 column (x 3.000 to 4.145 um, y 3.180 to 3.340 um), so that the transmission gates drive X. The script stops if the layout does not hold the shapes that it expects. The template, bulk and diffusion-input decks pass the copy.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 40 46
+
+   * - copy
+     - change
+     - result
+   * - unrestored
+     - etal_mux2_1 without its output stage, M joined to X
+     - ``etal_mux2_1 restore.channel at (3.700, 2.085) um: measured part on no rail, NMOS and PMOS, pin A0, through net A0 with sg13_lv_nmos at (1.650, 0.950), sg13_lv_pmos at (1.650, 2.830) um, expected part on one rail, PMOS only on VDD or NMOS only on VSS, no pin``, the same for A1, and restore.rail for VDD and for VSS
+
+tests/test_restoration.py holds the deck to the cases below and asserts each whole line. Every etal cell passes, from its layout, from signoff's netlist placed by its layout, and from its schematic alone. The netlist cases are in tests/cases/restoration/stage/, each a subcircuit ``stage`` with inputs A and B and output Y.
+
+.. table:: Test cases
+
+   ======================================  ===================================================================
+   case                                    result
+   ======================================  ===================================================================
+   tests/cases/peg_fa18.spice              S and CO fail restore.channel, sharing one part through CI that
+                                           holds all 18 devices, both rails and the pins A, B and CI
+   case_fa12 (cells/case_fa12/)            fails on S and CO, and the test skips while its schematic is not
+                                           drawn
+   sg13g2_a21oi_1, xor2_1, ebufn_2         pass, from the kit's GDS and from its CDL
+   inverter, nand2, hierarchy              pass
+   gate_capacitor                          passes, a MOS with source and drain on Y being left out
+   no_pullup, no_pulldown                  restore.rail for VDD, for VSS
+   through_nmos                            an inverter's Y reaching a second inverter's output through one
+                                           NMOS: restore.channel, on both rails
+   tgate                                   a transmission gate from A: restore.channel and both restore.rail
+   nmos_pullup, mixed_pullup               an NMOS alone on VDD, one NMOS among the PMOS: restore.channel
+   both_rails, pin_inside, open_pullup     a PMOS part on both rails, on VDD holding pin B, on no rail
+   nokit_model, mos_element, resistor      exit 2
+   ======================================  ===================================================================
+
+A connection is made by overlap or a shared edge and is broken by a gap of one grid step. The Metal1 strap from the output stage's shared source to VDD (or to VSS) is redrawn touching the rail, which is clean, or 5 nm short of it, which gives restore.rail for that rail and restore.channel for the part that now runs through the inner stage to the other rail. Where the deck picks a place, two X labels are drawn in both orders and the findings stay at the lowest-left one, two outputs are listed in both orders and their findings follow the places of their labels, and the lines of a netlist with two failing parts are given in both orders.
+
+Kit findings of the restoration deck
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On 2026-12-21 ``python -m etal.decks restoration $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds --library`` judged the 83 output pins of the 84 kit cells in 0.70 to 0.75 s wall time in each of six runs, on an 8-core AMD EPYC machine at a load average of 0.7. It reported 2 findings in 2 cells, both restore.rail. sg13g2_tiehi drives L_HI through one PMOS from VDD and sg13g2_tielo drives L_LO through one NMOS to VSS, so neither output has a part on the other rail. Every other kit output is a complementary stage, the three-state ebufn and einvn cells and the outputs of the muxes, latches and flip-flops included. ``python -m etal.decks.report`` writes the list to reports/kit_findings.md.

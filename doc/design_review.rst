@@ -45,8 +45,8 @@ The plan was reviewed in two rounds. The first round gave findings R1 to R11, th
    * - R7
      - case_fa12 as a separate configuration would be a row cell needing a Liberty its reduced swing cannot give.
      - medium
-     - case_fa12 is a [[cell]] with ``row = false``, stated levels, no Liberty and a CLASS BLOCK LEF of its own.
-     - Comes with release 0.2 (brief:0.2:cell:case_fa12).
+     - case_fa12 was to be a [[cell]] with ``row = false`` if its swing envelope separated. It does not (CO's highest 0 lies 292 mV above its lowest 1 over both corners), so it stays a test case outside [library] with ``row = false`` in its metadata, no LEF, no Liberty and no signoff row, and klayout-pex extracts it for the swing bench.
+     - The swing bench's case_fa12 table in doc/circuits.rst (``benches/swing.py`` on 2026-12-21); tests/test_swing.py holds its levels to the model's thresholds; tests/test_restoration.py fails it on both outputs.
    * - R8
      - A crashing deck exits 1 like a finding; a broken copy off the site grid trips other rules; float comparisons fail clean cells.
      - medium
@@ -70,8 +70,8 @@ The plan was reviewed in two rounds. The first round gave findings R1 to R11, th
    * - S1
      - A cell that passes CI to CO through a transmission gate turns a ripple-carry chain into one RC ladder, so per-cell arcs from an ideal ramp make block timing optimistic, and the release 0.2 restoration deck would reject the cell.
      - high
-     - etal_fa_1 keeps the equations of PEG-FA Design 1 but drives S and CO from inverters (22 devices, not 18). The case held: in an 8-bit chain the 18-device reconstruction's carry delay is 1.43 times (rising) and 1.23 times (falling) the sum of its arcs, etal_fa_1's is 1.00 and 0.98 times.
-     - doc/circuits.rst, carry ripple, from benches/ripple.py; tests/test_ripple.py holds etal_fa_1's ratio between 0.9 and 1.1 and the reconstruction's at 1.15 or more. The restoration deck comes with release 0.2 (brief:0.2:deck:restoration).
+     - etal_fa_1 keeps the equations of PEG-FA Design 1 but drives S and CO from inverters (22 devices, not 18). The case held: in an 8-bit chain the 18-device reconstruction's carry delay is 1.43 times (rising) and 1.23 times (falling) the sum of its arcs, etal_fa_1's is 0.98 times both ways after the dense redraw.
+     - doc/circuits.rst, carry ripple, from benches/ripple.py; tests/test_ripple.py holds etal_fa_1's ratio between 0.9 and 1.1 and the reconstruction's at 1.15 or more. tests/test_restoration.py: the restoration deck passes every etal cell and fails peg_fa18 on S and CO, which share one part through CI.
    * - R12
      - Characterisation of the two release 0.1 cells takes 31.6 core-minutes, most of it after the outputs have settled, so a 2-core CI run passes 60 minutes after the fourth new cell.
      - high
@@ -80,13 +80,13 @@ The plan was reviewed in two rounds. The first round gave findings R1 to R11, th
    * - R13
      - case_fa12's levels depend on corner and history, so levels from the slow corner alone fail logic at the typical corner.
      - high
-     - The swing bench steps through every ordered pair of input vectors at both corners and takes the envelope.
-     - Comes with the restoration deck and the swing bench (brief:0.2:bench:swing, brief:0.2:cell:case_fa12).
+     - benches/swing.py steps every cell's extracted netlist through every ordered pair of input vectors at both corners, with CO loading the carry input of a second copy, and takes the envelope. case_fa12's CO is worst at the typical corner (a 0 of 778.8 mV after 101 → 001), as found in the review, and its envelope does not separate, so it has no stated levels. The hand check takes one Vtn on the high side and up to two \|Vtp\| on the low side, from the model's own thresholds with body effect.
+     - tests/test_swing.py: every ordered pair once, the worst level in both orders, a level just past each limit, a missing netlist and a failed ngspice run that exit 2, S within 25 % of one threshold on each side and CO's 0 between 1.2 and 2 \|Vtp\| at both corners. ``make`` runs the bench on every cell.
    * - R14
      - A restoration rule on the output's whole channel-connected component passes an inverter whose output reaches another inverter's output through one NMOS and flags both outputs of peg_fa18.
      - medium
-     - The channel graph is cut at the rails and at the output, and every part that touches the output must touch exactly one rail with devices of that rail's type only and no pin.
-     - Comes with the restoration deck (brief:0.2:deck:restoration).
+     - The restoration deck cuts the channel graph at the rails and at the output, and every part that touches the output must touch exactly one rail with devices of that rail's type only and no pin, and each rail must be reached.
+     - tests/test_restoration.py: every etal cell passes, case_fa12 and peg_fa18 fail as the rule says, sg13g2_a21oi_1, sg13g2_xor2_1 and sg13g2_ebufn_2 pass, the PMOS path and the NMOS path cut, the inverter reaching another inverter's output through one NMOS, a transmission gate, a missing file and an unknown device that exit 2. The [[fault]] unrestored (etal_mux2_1 without its output stage) in every CI run. ``make`` runs the deck on every row cell.
    * - R15
      - A target of 8 sites for a redrawn etal_mux2_1 lies below the floor that the kit's contact and active rules give its topology.
      - medium

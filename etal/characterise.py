@@ -105,7 +105,8 @@ def cell_paths(name):
 
 
 def all_cells():
-    return sorted(path.stem for path in (kit.PROJECT / "cells").glob("*/*.toml") if path.stem == path.parent.name)
+    # test cases outside the rows (row = false) have no Liberty
+    return kit.cell_names(rows_only=True)
 
 
 def subckt_ports(netlist, name):

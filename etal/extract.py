@@ -1,3 +1,4 @@
+import re
 from collections import Counter
 from dataclasses import dataclass
 
@@ -31,6 +32,8 @@ class Device:
     gate: int
     drain: int
     bulk: int
+    # the element name in a netlist, which has no places
+    name: str = None
 
     def kind(self):
         return "NMOS" if self.model in NMOS_MODELS else "PMOS"
@@ -203,7 +206,12 @@ class ModelReader(db.NetlistSpiceReaderDelegate):
         if element == "C":
             return True
         if element != "X" or model.lower() not in MODELS.values():
-            return super().element(circuit, element, name, model, value, nets, parameters)
+            done = super().element(circuit, element, name, model, value, nets, parameters)
+            # the reader drops the element letter, which a message needs to name the line
+            device = circuit.device_by_name(name)
+            if done and device is not None:
+                device.name = element + name
+            return done
         if len(nets) != 4 or "W" not in parameters or "L" not in parameters:
             self.error(f"{name}: a MOS call needs four nets, w and l")
         netlist = circuit.netlist()
@@ -212,7 +220,7 @@ class ModelReader(db.NetlistSpiceReaderDelegate):
             device_class = db.DeviceClassMOS4Transistor()
             device_class.name = model.lower()
             netlist.add(device_class)
-        device = circuit.create_device(device_class, name)
+        device = circuit.create_device(device_class, element + name)
         for terminal, net in zip(("D", "G", "S", "B"), nets):
             device.connect_terminal(terminal, net)
         device.set_parameter("W", parameters["W"] * 1e6)
@@ -227,6 +235,68 @@ def read_spice(path):
     except RuntimeError as error:
         raise ExtractError(f"cannot read netlist {path}: {' '.join(str(error).split())}")
     return netlist
+
+
+def netlist_devices(netlist, name):
+    """The devices of subcircuit name, flattened, and the name of every net, keyed as the devices' nets."""
+    netlist = netlist.dup()
+    circuit = netlist.circuit_by_name(name)
+    if circuit is None:
+        raise ExtractError(f"netlist has no subcircuit {name}")
+
+    # a call to a subcircuit that the file does not define reads as an empty circuit, and is refused
+    while True:
+        calls = list(circuit.each_subcircuit())
+        if not calls:
+            break
+        for call in calls:
+            called = call.circuit_ref()
+            if not any(True for _ in called.each_device()) and not any(True for _ in called.each_subcircuit()):
+                raise ExtractError(f"{name}: X{call.name} calls {called.name.split('(')[0].lower()}, "
+                                   "a model that the kit does not have or an empty subcircuit")
+            circuit.flatten_subcircuit(call)
+
+    devices = []
+    for device in circuit.each_device():
+        model = device.device_class().name.lower()
+        if model not in MODELS.values():
+            raise ExtractError(f"{name}: {device.expanded_name()} is a {model} device, not one of the kit's MOS models")
+        nets = [device.net_for_terminal(terminal) for terminal in (SOURCE, GATE, DRAIN, BULK)]
+        if any(net is None for net in nets):
+            raise ExtractError(f"{name}: {model} {device.expanded_name()} has an open terminal")
+        devices.append(Device(model, nm(device.parameter("W")), nm(device.parameter("L")), None, None,
+                              *(net.expanded_name() for net in nets), name=device.expanded_name()))
+    names = {net.expanded_name(): net.expanded_name() for net in circuit.each_net()}
+
+    # by name, digits as numbers, so that the order of the lines in the file does not matter
+    devices.sort(key=lambda device: [int(part) if part.isdigit() else part
+                                     for part in re.split(r"(\d+)", device.name)])
+    return devices, names
+
+
+def channel_parts(devices, cut):
+    """Devices joined through source and drain nets outside cut, as (devices, nets) in the order of devices."""
+    parent = {}
+
+    def root(key):
+        while parent.setdefault(key, key) != key:
+            parent[key] = parent[parent[key]]
+            key = parent[key]
+        return key
+
+    # a device whose source and drain are one net joins nothing
+    channels = [(index, device) for index, device in enumerate(devices) if device.source != device.drain]
+    for index, device in channels:
+        for net in (device.source, device.drain):
+            if net not in cut:
+                parent[root(("device", index))] = root(("net", net))
+
+    parts = {}
+    for index, device in channels:
+        part = parts.setdefault(root(("device", index)), ([], set()))
+        part[0].append(device)
+        part[1].update(net for net in (device.source, device.drain) if net not in cut)
+    return list(parts.values())
 
 
 def reference_devices(netlist, name):

@@ -1,4 +1,5 @@
 import os
+import tomllib
 from pathlib import Path
 
 
@@ -57,3 +58,21 @@ def make_tracks():
 
 PROJECT = Path(__file__).resolve().parent.parent
 BUILD = PROJECT / "build"
+
+
+def cell_names(cells_dir=None, rows_only=False):
+    """Cells with metadata under cells/; with rows_only, those whose metadata does not set row = false."""
+    names = []
+    for path in sorted(Path(cells_dir or PROJECT / "cells").glob("*/*.toml")):
+        if path.stem != path.parent.name:
+            continue
+        if rows_only:
+            try:
+                with open(path, "rb") as stream:
+                    row = tomllib.load(stream).get("row", True)
+            except tomllib.TOMLDecodeError as error:
+                raise KitError(f"cannot read {path}: {error}") from error
+            if row is False:
+                continue
+        names.append(path.stem)
+    return names

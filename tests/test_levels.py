@@ -9,7 +9,8 @@ import levels  # noqa: E402
 
 
 def make_cell(netlist=Path("unused.spice")):
-    return levels.Cell("inv", netlist, ["A", "Y", "VDD", "VSS"], ["A"], ["Y"], "VDD", "VSS", {"Y": "!A"})
+    return levels.Cell("inv", netlist, ["A", "Y", "VDD", "VSS"], ["A"], ["Y"], "VDD", "VSS", {"Y": "!A"},
+                      {"Y": True})
 
 
 GOOD_LOG = """
@@ -112,3 +113,13 @@ def test_cells_reach_full_swing():
     result = subprocess.run([sys.executable, str(levels.kit.PROJECT / "benches/levels.py")],
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
+
+
+# an output that is not meant to be restored is reported with its levels and never judged
+@pytest.mark.parametrize("restored, passed", [(True, False), (False, None)])
+def test_unrestored_output_is_reported(restored, passed):
+    cell = levels.Cell("inv", Path("unused.spice"), ["A", "Y", "VDD", "VSS"], ["A"], ["Y"], "VDD", "VSS",
+                       {"Y": "!A"}, {"Y": restored})
+    rows = levels.judge(cell, "typ_1p20V_25C", {"Y": [0.70, 0.45]})
+    assert rows[0]["passed"] is passed
+    assert rows[0]["high"] == (0.70, "A=0") and rows[0]["low"] == (0.45, "A=1")

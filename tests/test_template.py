@@ -715,7 +715,7 @@ def run_gate(*arguments):
 
 
 def test_gate_serves_every_etal_pin(tmp_path):
-    cells = sorted(kit.PROJECT.glob("cells/*/*.toml"))
+    cells = [kit.PROJECT / "cells" / name / f"{name}.toml" for name in kit.cell_names(rows_only=True)]
     signal = 0
     for path in cells:
         with open(path, "rb") as stream:

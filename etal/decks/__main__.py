@@ -1,7 +1,8 @@
 import importlib
 import sys
 
-DECKS = {"template": "etal.decks.template", "bulk": "etal.decks.bulk", "diffusion": "etal.decks.diffusion"}
+DECKS = {"template": "etal.decks.template", "bulk": "etal.decks.bulk", "diffusion": "etal.decks.diffusion",
+         "restoration": "etal.decks.restoration"}
 
 
 def main(argv=None):

@@ -1,8 +1,6 @@
 from etal import extract, kit
-from etal.decks.common import (CELLS, RAIL_KINDS, DeckError, Finding, check_layers, deck_parser, exit_code, guarded,
-                               kit_layer_names, load_rules, parse, read_layout, read_lef_pins, summary_line,
-                               write_lyrdb)
-from etal.decks.template import cell_pins, row_cells
+from etal.decks.common import (CELLS, DeckError, Finding, cell_pins, check_rail_pins, deck_parser, exit_code, guarded,
+                               load_rules, parse, read_lef_pins, select_cells, summary_line, write_lyrdb)
 
 DESCRIPTIONS = {
     "bulk.nmos": "every NMOS bulk is on VSS",
@@ -13,28 +11,6 @@ DESCRIPTIONS = {
 RAILS = {"NMOS": "VSS", "PMOS": "VDD"}
 TAPS = {"ntap": "VDD", "ptap": "VSS"}
 DEFAULT_LYRDB = kit.BUILD / "decks/bulk"
-
-
-def select_cells(path, table, cell_name):
-    layout = read_layout(path)
-    check_layers(layout, kit_layer_names(), path)
-    cells = row_cells(layout, table["boundary"])
-    if not cells:
-        raise DeckError(f"{path} has no row cell (no prBoundary {table['boundary'][0]}/{table['boundary'][1]})")
-    if cell_name is not None:
-        cells = [cell for cell in cells if cell.name == cell_name]
-        if not cells:
-            raise DeckError(f"{path} has no row cell {cell_name}")
-    return layout, cells
-
-
-def check_rails(name, pins):
-    rails = sorted(pin for pin, kind in pins.items() if kind in RAIL_KINDS)
-    for rail in rails:
-        if rail not in ("VDD", "VSS"):
-            raise DeckError(f"{name}: rail pin {rail} is neither VDD nor VSS")
-    if rails != ["VDD", "VSS"]:
-        raise DeckError(f"{name}: rail pins {', '.join(rails) or 'none'}, expected VDD and VSS")
 
 
 def pin_spot(extraction, pin):
@@ -76,7 +52,7 @@ def run(path, table, cell_name=None, library=False, lef=None, cells_dir=CELLS):
 
     findings, devices = [], 0
     for cell in cells:
-        check_rails(cell.name, cell_pins(cell.name, cells_dir, lef_macros))
+        check_rail_pins(cell.name, cell_pins(cell.name, cells_dir, lef_macros))
         extraction = extract.extract(layout, cell)
         devices += len(extraction.devices)
         findings += judge(extraction)

@@ -45,10 +45,20 @@ class Finding:
     measured: str
     expected: str
     marker: db.Box = None
+    # a place in words for a finding without coordinates, from a netlist alone
+    where: str = None
+
+    def place(self):
+        return self.where if self.x is None else f"({um(self.x)}, {um(self.y)}) um"
 
     def line(self):
-        return (f"{self.cell} {self.rule} at ({um(self.x)}, {um(self.y)}) um: "
-                f"measured {self.measured}, expected {self.expected}")
+        return f"{self.cell} {self.rule} at {self.place()}: measured {self.measured}, expected {self.expected}"
+
+
+def place_text(devices):
+    if all(device.x is not None for device in devices):
+        return ", ".join(f"{device.model} at ({um(device.x)}, {um(device.y)})" for device in devices) + " um"
+    return ", ".join(f"{device.model} {device.name}" for device in devices)
 
 
 # inputs
@@ -193,6 +203,45 @@ def read_metadata(cells_dir, name):
     return pins
 
 
+def cell_pins(name, cells_dir, lef_macros):
+    pins = read_metadata(cells_dir, name)
+    if pins is not None:
+        return pins
+    if lef_macros is not None and name in lef_macros:
+        return lef_macros[name]
+    raise DeckError(f"{name}: no metadata {Path(cells_dir) / name / (name + '.toml')} and no LEF macro; give --lef")
+
+
+def check_rail_pins(name, pins):
+    rails = sorted(pin for pin, kind in pins.items() if kind in RAIL_KINDS)
+    for rail in rails:
+        if rail not in ("VDD", "VSS"):
+            raise DeckError(f"{name}: rail pin {rail} is neither VDD nor VSS")
+    if rails != ["VDD", "VSS"]:
+        raise DeckError(f"{name}: rail pins {', '.join(rails) or 'none'}, expected VDD and VSS")
+
+
+def row_cells(layout, boundary):
+    index = layout.find_layer(*boundary)
+    if index is None:
+        return []
+    return sorted((cell for cell in layout.each_cell() if not cell.shapes(index).is_empty()),
+                  key=lambda cell: cell.name)
+
+
+def select_cells(path, table, cell_name):
+    layout = read_layout(path)
+    check_layers(layout, kit_layer_names(), path)
+    cells = row_cells(layout, table["boundary"])
+    if not cells:
+        raise DeckError(f"{path} has no row cell (no prBoundary {table['boundary'][0]}/{table['boundary'][1]})")
+    if cell_name is not None:
+        cells = [cell for cell in cells if cell.name == cell_name]
+        if not cells:
+            raise DeckError(f"{path} has no row cell {cell_name}")
+    return layout, cells
+
+
 def read_lef_pins(path):
     text = rules.strip_comments(rules.read_text(path, "cell LEF"))
     macros = {}
@@ -233,17 +282,23 @@ def write_lyrdb(path, deck, source, descriptions, judged, findings):
     cells = {name: database.create_cell(name) for name in judged}
     for finding in findings:
         item = database.create_item(cells[finding.cell].rdb_id(), categories[finding.rule].rdb_id())
-        marker = finding.marker or db.Box(finding.x - 5, finding.y - 5, finding.x + 5, finding.y + 5)
-        item.add_value(marker.to_dtype(0.001))
+        if finding.marker is not None or finding.x is not None:
+            marker = finding.marker or db.Box(finding.x - 5, finding.y - 5, finding.x + 5, finding.y + 5)
+            item.add_value(marker.to_dtype(0.001))
+        else:
+            item.add_value(f"at {finding.where}")
         item.add_value(f"measured {finding.measured}, expected {finding.expected}")
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     database.save(str(path))
 
 
-def deck_parser(deck, description, library_help):
+def deck_parser(deck, description, library_help, file_optional=False):
     parser = argparse.ArgumentParser(prog=f"python -m etal.decks {deck}", description=description)
-    parser.add_argument("file", type=Path, help="GDS holding the row cells")
+    if file_optional:
+        parser.add_argument("file", type=Path, nargs="?", help="GDS holding the row cells")
+    else:
+        parser.add_argument("file", type=Path, help="GDS holding the row cells")
     parser.add_argument("--cell", help="judge only this row cell")
     parser.add_argument("--library", action="store_true", help=library_help)
     parser.add_argument("--lef", type=Path, help="LEF for the pins of cells without metadata")

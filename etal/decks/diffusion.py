@@ -2,9 +2,9 @@ import tomllib
 from pathlib import Path
 
 from etal import extract, kit
-from etal.decks.bulk import select_cells
 from etal.decks.common import (CELLS, SIGNAL_DIRECTIONS, DeckError, Finding, deck_parser, exit_code, guarded,
-                               load_rules, parse, read_lef_pins, read_metadata, summary_line, um, write_lyrdb)
+                               load_rules, parse, place_text, read_lef_pins, read_metadata, select_cells,
+                               summary_line, write_lyrdb)
 
 DESCRIPTIONS = {
     "diffusion.undeclared": "an input pin on a source or drain is declared in diffusion_inputs",
@@ -42,10 +42,6 @@ def cell_inputs(name, cells_dir, lef_macros, library):
     if name not in lef_macros:
         raise DeckError(f"{name}: no metadata {where} and no LEF macro")
     return lef_macros[name], set()
-
-
-def place_text(devices):
-    return ", ".join(f"{device.model} at ({um(device.x)}, {um(device.y)})" for device in devices) + " um"
 
 
 def judge(extraction, pins, declared):

@@ -4,7 +4,7 @@ import tomllib
 from pathlib import Path
 
 from etal import kit
-from etal.decks import access, bulk, diffusion, template
+from etal.decks import access, bulk, diffusion, restoration, template
 from etal.decks.common import CELLS, RULE_TABLE, DeckError, load_rules, um
 
 OUT = kit.PROJECT / "reports/kit_findings.md"
@@ -18,9 +18,13 @@ def low_nwell_cells(path):
 
 
 def etal_cells(cells_dir, gds_dir):
-    names = sorted(path.parent.name for path in Path(cells_dir).glob("*/*.toml") if path.stem == path.parent.name)
+    # the library's row cells; a test case outside the rows is no pin a router must reach
+    try:
+        names = kit.cell_names(cells_dir, rows_only=True)
+    except kit.KitError as error:
+        raise DeckError(str(error)) from error
     if not names:
-        raise DeckError(f"no cell metadata under {cells_dir}")
+        raise DeckError(f"no row cell metadata under {cells_dir}")
     return [(name, Path(gds_dir) / f"{name}.gds") for name in names]
 
 
@@ -47,6 +51,18 @@ def extraction_lines(bulk_run, diffusion_run):
     judged, reaching, findings = diffusion_run
     lines += ["", f"`python -m etal.decks diffusion sg13g2_stdcell.gds --library` judged {len(judged)} kit cells, "
                   f"found {len(reaching)} pins on a source or drain and reported {len(findings)} findings."]
+    lines += [f"- {finding.line()}" for finding in findings]
+    return lines
+
+
+def restoration_lines(restoration_run):
+    judged, outputs, findings = restoration_run
+    lines = ["", "# Restoration deck over sg13g2_stdcell", "",
+             f"`python -m etal.decks restoration sg13g2_stdcell.gds --library` judged {outputs} output pins of "
+             f"{len(judged)} kit cells and reported {len(findings)} findings in "
+             f"{len({finding.cell for finding in findings})} cells."]
+    if findings:
+        lines.append("")
     lines += [f"- {finding.line()}" for finding in findings]
     return lines
 
@@ -117,6 +133,7 @@ def main(argv=None):
                       footprint_text(access.via_footprints(kit.tech_lef())))
         text += "\n".join(extraction_lines(bulk.run(kit.stdcell_gds(), table, library=True),
                                            diffusion.run(kit.stdcell_gds(), table, library=True))) + "\n"
+        text += "\n".join(restoration_lines(restoration.run(kit.stdcell_gds(), table, library=True))) + "\n"
         args.out.parent.mkdir(parents=True, exist_ok=True)
         args.out.write_text(text)
     except (DeckError, kit.KitError) as error:

@@ -1,12 +1,10 @@
-from pathlib import Path
-
 import klayout.db as db
 
 from etal import kit
 from etal.decks import access
-from etal.decks.common import (CELLS, RAIL_KINDS, SIGNAL_DIRECTIONS, DeckError, Finding, box_text, check_layers,
-                               deck_parser, exit_code, guarded, kit_layer_names, load_rules, parse, read_layout,
-                               read_lef_pins, read_metadata, span_text, summary_line, um, write_lyrdb)
+from etal.decks.common import (CELLS, RAIL_KINDS, SIGNAL_DIRECTIONS, DeckError, Finding, box_text, cell_pins,
+                               check_layers, deck_parser, exit_code, guarded, kit_layer_names, load_rules, parse,
+                               read_layout, read_lef_pins, row_cells, span_text, summary_line, um, write_lyrdb)
 from etal.layers import ACTIV, CONT, METAL1, METAL1_LABEL, METAL1_PIN, NWELL, PSD
 
 DESCRIPTIONS = {
@@ -40,14 +38,6 @@ def upper_layers(names):
     if missing:
         raise DeckError(f"unknown layer {missing[0]}: not in the kit's layer properties")
     return {spec[0]: names.get((spec[0], 0), name).split(".")[0] for spec, name in upper.items()}
-
-
-def row_cells(layout, boundary):
-    index = layout.find_layer(*boundary)
-    if index is None:
-        return []
-    return sorted((cell for cell in layout.each_cell() if not cell.shapes(index).is_empty()),
-                  key=lambda cell: cell.name)
 
 
 class Geometry:
@@ -360,15 +350,6 @@ def judge(geometry, table, pins, upper):
     found += check_upper(geometry, upper)
     order = list(DESCRIPTIONS)
     return sorted(found, key=lambda finding: (order.index(finding.rule), finding.x, finding.y, finding.measured))
-
-
-def cell_pins(name, cells_dir, lef_macros):
-    pins = read_metadata(cells_dir, name)
-    if pins is not None:
-        return pins
-    if lef_macros is not None and name in lef_macros:
-        return lef_macros[name]
-    raise DeckError(f"{name}: no metadata {Path(cells_dir) / name / (name + '.toml')} and no LEF macro; give --lef")
 
 
 def access_figures(geometry, pins, table, footprints):

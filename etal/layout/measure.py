@@ -37,29 +37,20 @@ def transistors(gds_path):
     poly = layer_region(layout, top, GATPOLY)
     nwell = layer_region(layout, top, NWELL)
 
-    # gate regions crossed by one poly shape within one diffusion island are the fingers of one
-    # device, and its width is given per finger
-    groups = {}
-    for gate in (poly & activ).merged().each():
-        gate_region = db.Region(gate)
-        poly_key = next(iter(poly.interacting(gate_region).each())).bbox()
-        activ_key = next(iter(activ.interacting(gate_region).each())).bbox()
-        groups.setdefault((poly_key, activ_key), []).append(gate)
-
+    # every gate region is a device of one finger, as the recipes place them. Two devices whose gates a poly
+    # wire joins across a shared node (two inverters on one rail node) look like one device of two fingers in
+    # geometry alone, and only the nets would tell them apart.
     found = []
-    for fingers in groups.values():
-        gates = db.Region()
-        for gate in fingers:
-            gates.insert(gate)
-        first = db.Region(fingers[0])
+    for gate in (poly & activ).merged().each():
+        region = db.Region(gate)
 
-        # the poly sides run across the diffusion, two per finger
-        width = (first.edges() & poly.edges()).length() // 2
+        # the poly sides run across the diffusion, two per gate
+        width = (region.edges() & poly.edges()).length() // 2
         if width == 0:
-            raise MeasureError(f"{gds_path}: gate at {fingers[0].bbox()} has no poly edge across the diffusion")
-        length = first.area() // width
+            raise MeasureError(f"{gds_path}: gate at {gate.bbox()} has no poly edge across the diffusion")
+        length = region.area() // width
 
-        model = "pmos" if (gates - nwell).is_empty() else "nmos"
-        centre = gates.bbox().center()
-        found.append(Transistor(model, centre.x, centre.y, width, length, len(fingers)))
+        model = "pmos" if (region - nwell).is_empty() else "nmos"
+        centre = gate.bbox().center()
+        found.append(Transistor(model, centre.x, centre.y, width, length, 1))
     return sorted(found, key=lambda device: (device.model, device.x, device.y))

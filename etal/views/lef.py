@@ -199,9 +199,12 @@ def macro_text(name, gds_path, metadata_path):
 def default_cells(cells_dir, gds_dir):
     if not cells_dir.is_dir():
         raise ViewError(f"no cells folder {cells_dir}")
-    names = sorted(path.name for path in cells_dir.iterdir() if (path / f"{path.name}.toml").is_file())
+    try:
+        names = kit.cell_names(cells_dir, rows_only=True)
+    except kit.KitError as error:
+        raise ViewError(str(error)) from error
     if not names:
-        raise ViewError(f"no cell metadata under {cells_dir}")
+        raise ViewError(f"no row cell metadata under {cells_dir}")
     return names
 
 

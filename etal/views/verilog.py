@@ -151,10 +151,9 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, default=kit.BUILD / "verilog/etal.v")
     args = parser.parse_args(argv)
     try:
-        names = args.cells or sorted(path.name for path in args.cells_dir.iterdir()
-                                     if (path / f"{path.name}.toml").is_file())
+        names = args.cells or kit.cell_names(args.cells_dir, rows_only=True)
         write(args.lib, args.cells_dir, names, args.out)
-    except (ViewError, liberty.LibertyError, OSError) as error:
+    except (ViewError, liberty.LibertyError, kit.KitError, OSError) as error:
         print(f"verilog: {error}", file=sys.stderr)
         return 2
     except Exception as error:

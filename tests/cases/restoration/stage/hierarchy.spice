@@ -1,0 +1,8 @@
+* the inverter of its own subcircuit, called once
+.subckt inv A Y VDD VSS
+XN1 Y A VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
+XP1 Y A VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1
+.ends
+.subckt stage A B Y VDD VSS
+XI1 B Y VDD VSS inv
+.ends

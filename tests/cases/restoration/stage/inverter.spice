@@ -1,0 +1,5 @@
+* an inverter, restored; B is left open
+.subckt stage A B Y VDD VSS
+XN1 Y A VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
+XP1 Y A VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1
+.ends

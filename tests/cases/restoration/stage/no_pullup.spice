@@ -1,0 +1,4 @@
+* the inverter without its PMOS
+.subckt stage A B Y VDD VSS
+XN1 Y A VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
+.ends

@@ -1,0 +1,6 @@
+[pins]
+A = "input"
+B = "input"
+Y = "output"
+VDD = "power"
+VSS = "ground"

@@ -1,0 +1,7 @@
+[pins]
+A = "input"
+Y = "output"
+VDD = "power"
+VSS = "ground"
+[function]
+Y = "!A"

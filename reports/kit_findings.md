@@ -63,3 +63,10 @@ Kit pins at 0:
 `python -m etal.decks bulk sg13g2_stdcell.gds --library` judged 84 kit cells with 1199 devices and reported 0 findings.
 
 `python -m etal.decks diffusion sg13g2_stdcell.gds --library` judged 84 kit cells, found 84 pins on a source or drain and reported 0 findings.
+
+# Restoration deck over sg13g2_stdcell
+
+`python -m etal.decks restoration sg13g2_stdcell.gds --library` judged 83 output pins of 84 kit cells and reported 2 findings in 2 cells.
+
+- sg13g2_tiehi restore.rail at (1.443, 2.520) um: measured no part on VSS, expected a part on VSS
+- sg13g2_tielo restore.rail at (1.435, 1.020) um: measured no part on VDD, expected a part on VDD
