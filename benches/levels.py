@@ -21,7 +21,7 @@ LOAD = 300e-15
 EDGE = 100e-12
 
 # 1% settling into 300 fF took at most 3.5 ns (typ) and 5.3 ns (slow) over
-# every vector of the three cells, so 10 ns leaves 1.9 times the slow figure
+# every vector of the four library cells, so 10 ns leaves 1.9 times the slow figure
 HOLD = 10e-9
 
 SWING = 0.10

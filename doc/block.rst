@@ -1,7 +1,7 @@
 Routed block
 ============
 
-blocks/adders holds a structural Verilog top, its SDC and an OpenROAD-flow-scripts config.mk on the ihp-sg13g2 platform. The top registers its inputs and outputs in sg13g2_dfrbpq_1 flip-flops and holds two 8-bit ripple-carry adders on the same registered operands, one of etal_fa_1 and one of etal_fam_1, each with its own registered sum and carry out. The top sum bit and carry out of the etal_fa_1 chain go to an etal_mux2_1. Every row cell of signoff/etal.toml is instantiated, which tests/test_block.py checks.
+blocks/adders holds a structural Verilog top, its SDC and an OpenROAD-flow-scripts config.mk on the ihp-sg13g2 platform. The top registers its inputs and outputs in sg13g2_dfrbpq_1 flip-flops and holds three 8-bit ripple-carry adders on the same registered operands, one of etal_fa_1, one of etal_fam_1 and one of etal_fai_1, each with its own registered sum and carry out. In the etal_fai_1 chain each bit takes its carry through a kit sg13g2_inv_1, because etal_fai_1 wants it inverted. The top sum bit and carry out of the etal_fa_1 chain go to an etal_mux2_1. Every row cell of signoff/etal.toml is instantiated, which tests/test_block.py checks.
 
 The flow reads the project's LEF, typical Liberty and GDS from build/ as additional views. config.mk stops the flow with a message when one of them is missing, so that the flow can never fall back to the kit's cells alone. ``make block`` runs the flow in build/block/ and then ``python -m etal.block``, which reads the flow's figures and measures two of them a second way. In ``make test`` the block starts after the typical Liberty is written and runs beside the slow corner's characterisation.
 
@@ -23,12 +23,12 @@ The flow reads the project's LEF, typical Liberty and GDS from build/ as additio
    ======================  ===========  ==================================================
    figure                  value        second measure
    ======================  ===========  ==================================================
-   placed cells            109          109 instances in 6_final.v
-   cell area               2855.9 um²   2855.9 um², the LEF areas of the cells of 6_final.v
+   placed cells            144          144 instances in 6_final.v
+   cell area               3645.1 um²   3645.1 um², the LEF areas of the cells of 6_final.v
    core area               11583.1 um²  the configured 110 x 110 um core less row rounding
-   routed wire length      3396 um      3517 um, Metal2 to Metal4 area of 6_final.gds over the 0.2 um wire width
+   routed wire length      4233 um      4394 um, Metal2 to Metal4 area of 6_final.gds over the 0.2 um wire width
    ======================  ===========  ==================================================
 
 The cell area leaves out the fill cells. The second measure of the wire length leaves out Metal1, which also holds the rails and the cells' own wiring, and Metal5, which holds the power grid, so it is only an estimate. tests/test_block.py holds it within 30 % of the router's figure and the cell area within 1 %.
 
-The flow's final report gives a worst setup slack of 0.72 ns at the 3.0 ns clock. With the cells before the dense redraw (etal_fa_1 in 25 sites, etal_mux2_1 in 10) the same block had a cell area of 2943.0 um², so the block's cell area fell by 87.1 um². The etal cells shrank by 88.9 um² (eight etal_fa_1 by 10.89 um² each and one etal_mux2_1 by 1.81 um²), and the kit cells that the flow placed grew by 1.8 um². signoff's routed check on the block's 6_final.odb and 6_final.gds passes in the CI run of doc/budget.rst.
+The flow's final report gives a worst setup slack of 0.68 ns at the 3.0 ns clock. Before the etal_fai_1 chain was added, with the cells before the dense redraw (etal_fa_1 in 25 sites, etal_mux2_1 in 10), the block had a cell area of 2943.0 um², and after the redraw 2855.9 um². The etal cells shrank by 88.9 um² in that step (eight etal_fa_1 by 10.89 um² each and one etal_mux2_1 by 1.81 um²), and the kit cells that the flow placed grew by 1.8 um². signoff's routed check on the block's 6_final.odb and 6_final.gds passes in the CI run of doc/budget.rst.

@@ -82,7 +82,7 @@ An input whose side states are all of one sense gets one timing group with no ``
    S       CI      negative_unate  (!A&B)|(A&!B)
    ======  ======  ==============  =================
 
-etal_mux2_1 has four timing groups, and etal_fa_1 and etal_fam_1, which share one function, nine each.
+etal_mux2_1 has four timing groups, and etal_fa_1 and etal_fam_1, which share one function, nine each. etal_fai_1 has nine too, with CO negative unate in CI_N.
 
 Runs
 ----
@@ -104,11 +104,13 @@ where R is the output resistance and the floor the settling time of the cell at 
    etal_mux2_1  slow_1p08V_125C  4.50 kΩ  0.471 ns
    etal_fa_1    typ_1p20V_25C    2.91 kΩ  0.603 ns
    etal_fa_1    slow_1p08V_125C  4.50 kΩ  1.010 ns
+   etal_fai_1   typ_1p20V_25C    2.91 kΩ  0.531 ns
+   etal_fai_1   slow_1p08V_125C  4.49 kΩ  0.857 ns
    etal_fam_1   typ_1p20V_25C    2.91 kΩ  0.683 ns
    etal_fam_1   slow_1p08V_125C  4.50 kΩ  1.120 ns
    ===========  ===============  =======  ========
 
-An output driven by a single pole settles from 50 % to within 2 % of its rail in ln 25 = 3.2 time constants, and the probe showed 3.1 for etal_mux2_1 and etal_fa_1 at the slow corner. Four time constants and a floor of twice the probe's settling leave at least 154 ps between the settling of any output and its stop over every point of the three cells at both corners. Each run's summary line gives this margin.
+An output driven by a single pole settles from 50 % to within 2 % of its rail in ln 25 = 3.2 time constants, and the probe showed 3.1 for etal_mux2_1 and etal_fa_1 at the slow corner. Four time constants and a floor of twice the probe's settling leave at least 154 ps between the settling of any output and its stop over every point of the four cells at both corners. Each run's summary line gives this margin.
 
 .. table:: ngspice settings
 
@@ -181,22 +183,24 @@ The figures of this section are from the cell as redrawn on 2026-12-21 (``signof
 Run time
 --------
 
-The figures below are from ``$PYTHON_EXE -m etal.characterise``, run by ``make views`` on 2026-12-21 on 8 workers over the three cells as redrawn with 0.42 µm internal devices. For its first 15 s the level and ripple benches ran beside it.
+The figures below are from ``$PYTHON_EXE -m etal.characterise``, run by ``make views`` on 2026-12-21 on 8 workers over the four library cells, as drawn with 0.42 µm internal devices.
 
 .. table:: Run time
 
    ===========  ===============  ====  =============
    cell         corner           runs  core-minutes
    ===========  ===============  ====  =============
-   etal_mux2_1  typ_1p20V_25C    26    0.48
-   etal_mux2_1  slow_1p08V_125C  26    0.54
-   etal_fa_1    typ_1p20V_25C    26    1.99
-   etal_fa_1    slow_1p08V_125C  26    2.21
-   etal_fam_1   typ_1p20V_25C    26    2.77
-   etal_fam_1   slow_1p08V_125C  26    3.00
-   all          both             156   10.99
+   etal_mux2_1  typ_1p20V_25C    26    0.45
+   etal_mux2_1  slow_1p08V_125C  26    0.49
+   etal_fa_1    typ_1p20V_25C    26    1.91
+   etal_fa_1    slow_1p08V_125C  26    2.12
+   etal_fai_1   typ_1p20V_25C    26    1.60
+   etal_fai_1   slow_1p08V_125C  26    1.83
+   etal_fam_1   typ_1p20V_25C    26    2.92
+   etal_fam_1   slow_1p08V_125C  26    3.04
+   all          both             208   14.36
    ===========  ===============  ====  =============
 
-The run took 89 s of wall-clock time. The runs of a cell include its probe and its leakage run. Before the redraw, the same command over etal_mux2_1 and etal_fa_1 alone, with nothing else running, took 5.80 core-minutes. With a fixed stop of the ramp plus 2 ns plus five times 12 kΩ times the load, ``alterparam`` and ``reset`` between points and a flat 10 ps step, those two cells took 31.6 core-minutes on 2026-12-20. Three changes give the difference. ``reset`` read the models again at every point, about 45 ms each, and ``alter`` does not. The stop from the cell's own resistance (2.9 to 4.5 kΩ, against the fixed 12 kΩ) and floor cuts the simulated time of a 49-point run from 457 ns to about 180 ns. The longer step of the slow edges saves a third of what remains. With the flat 10 ps step the two cells took 9.3 core-minutes and every delay and slew table was the same as the fixed-stop run's to the last printed digit. With the longer step the largest change of any delay or slew entry is 0.6 %, well within the 5 % or 2 ps of signoff's arcs check, and the energies change by up to 3.6 % of their value (0.2 fJ).
+The run took 112 s of wall-clock time. The runs of a cell include its probe and its leakage run. Before the redraw, the same command over etal_mux2_1 and etal_fa_1 alone, with nothing else running, took 5.80 core-minutes. With a fixed stop of the ramp plus 2 ns plus five times 12 kΩ times the load, ``alterparam`` and ``reset`` between points and a flat 10 ps step, those two cells took 31.6 core-minutes on 2026-12-20. Three changes give the difference. ``reset`` read the models again at every point, about 45 ms each, and ``alter`` does not. The stop from the cell's own resistance (2.9 to 4.5 kΩ, against the fixed 12 kΩ) and floor cuts the simulated time of a 49-point run from 457 ns to about 180 ns. The longer step of the slow edges saves a third of what remains. With the flat 10 ps step the two cells took 9.3 core-minutes and every delay and slew table was the same as the fixed-stop run's to the last printed digit. With the longer step the largest change of any delay or slew entry is 0.6 %, well within the 5 % or 2 ps of signoff's arcs check, and the energies change by up to 3.6 % of their value (0.2 fJ).
 
 ``signoff run signoff/etal.toml`` reads both libraries in its two corners. Its liberty, arcs and logic checks pass for the three cells at both corners in the CI run of doc/budget.rst.

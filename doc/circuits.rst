@@ -1,7 +1,7 @@
 Circuits
 ========
 
-The library contains two cells built from gate diffusion input (GDI) stages, a 2-input multiplexer (etal_mux2_1) and a full adder (etal_fa_1), and a static CMOS mirror adder (etal_fam_1) as the reference they are measured against. Every device is an sg13_lv_nmos or sg13_lv_pmos with L = 0.13 µm and one finger. Every NMOS bulk is on VSS and every PMOS bulk on VDD. The internal devices are 0.42 µm wide on both rows, the width of most inner devices of the kit's flip-flops, and each output is driven by an inverter of 0.74 µm and 1.12 µm, the sizes of sg13g2_inv_1.
+The library contains three cells built from gate diffusion input (GDI) stages, a 2-input multiplexer (etal_mux2_1), a full adder (etal_fa_1) and a full adder with an inverted carry input (etal_fai_1), and a static CMOS mirror adder (etal_fam_1) as the reference they are measured against. Every device is an sg13_lv_nmos or sg13_lv_pmos with L = 0.13 µm and one finger. Every NMOS bulk is on VSS and every PMOS bulk on VDD. The internal devices are 0.42 µm wide on both rows, the width of most inner devices of the kit's flip-flops, and each output is driven by an inverter of 0.74 µm and 1.12 µm, the sizes of sg13g2_inv_1.
 
 Each cell is drawn dense. Neighbours on one net share diffusion, a series node that needs no contact has none, a node shared by a 0.42 µm device and an inverter-sized one is contacted by the narrower device, and nets that drive gates cross the channel or run under and over the rows in poly. Every signal pin is a Metal1 bar or plate on which a Via1 fits.
 
@@ -12,6 +12,7 @@ Each cell is drawn dense. Neighbours on one net share diffusion, a series node t
    ==============  ==============  =============  ===========
    etal_mux2_1     10              9              4.32
    etal_fa_1       25              19             9.12
+   etal_fai_1      (not drawn)     16             7.68
    etal_fam_1      (not drawn)     20             9.60
    case_fa12       (not drawn)     12             5.76
    sg13g2_xor2_1                   8              3.84
@@ -157,6 +158,107 @@ Both rows use one column order in five diffusion strips. The devices that are no
 The transmission gates of the carry take P from the under track (XN9) and the over track (XP10). XP9 takes PN from the over track, and a poly crossover in the channel gives XN10's gate the same PN. CON runs on the bottom track under the XOR and then in poly under the A inverter to XN11's gate. The pins are plates: CO, B, CI and S in the channel and A on the top track.
 
 The cell is 19 sites wide (9.12 µm) against the redraw's target of 18. The NMOS graph has eight nets of odd degree, so each row needs four strips, and the layout uses five, so that the A inverter, the XOR, the carry select, the sum and the PN inverter each meet the next at a gap. The P node of the XOR is a Metal1 column through the channel, so CON, AN and A must pass it under, over, below and above the rows. The gap after the XOR must carry both the P column, which feeds the under track for XN9 and the over track for XP10, and one more vertical transfer, for AN or for A's contact to XP3's source. No arrangement that was tried fitted both into one gap, and with every other gap at its minimum the topology needs about 8.7 to 8.8 µm against the 8.64 µm of 18 sites. The miss stands in signoff/pending.
+
+etal_fai_1
+----------
+
+The full adder implements AEG-FA-II Design 1 of "Energy-efficient GDI full adder cells AEG-FA and PEG-FA" (section III.A, Eq. 5 and Eq. 6) with its carry input inverted (pin CI_N)::
+
+   S  = A xor B xor not CI_N
+   CO = majority(A, B, not CI_N)
+
+The circuit is that of etal_fa_1 without the CI inverter, and both outputs are again restored by inverters. P = A xor B, its inverse PN and AN are formed as in etal_fa_1. The carry select takes CI_N directly, CON = P ? CI_N : AN, so the output inverter gives CO = P ? not CI_N : A.
+
+The sum block forms T = P xor CI_N. Its transmission gate passes CI_N while P is low (NMOS gate PN, PMOS gate P). Its powered inverter has CI_N on both gates, its PMOS source on P and its NMOS source on PN, so it drives the inverse of CI_N at full swing while P is high. The output inverter gives S = P xnor CI_N.
+
+.. table:: etal_fai_1 devices
+
+   ======  ====  =====  ====  ======  ======
+   device  type  drain  gate  source  W (µm)
+   ======  ====  =====  ====  ======  ======
+   XN1     nmos  AN     A     VSS     0.42
+   XP1     pmos  AN     A     VDD     0.42
+   XN2     nmos  P      AN    B       0.42
+   XP2     pmos  P      A     B       0.42
+   XN3     nmos  P      B     AN      0.42
+   XP3     pmos  P      B     A       0.42
+   XN4     nmos  PN     P     VSS     0.42
+   XP4     pmos  PN     P     VDD     0.42
+   XN5     nmos  T      PN    CI_N    0.42
+   XP5     pmos  T      P     CI_N    0.42
+   XN6     nmos  T      CI_N  PN      0.42
+   XP6     pmos  T      CI_N  P       0.42
+   XN7     nmos  S      T     VSS     0.74
+   XP7     pmos  S      T     VDD     1.12
+   XN9     nmos  CON    P     CI_N    0.42
+   XP9     pmos  CON    PN    CI_N    0.42
+   XN10    nmos  CON    PN    AN      0.42
+   XP10    pmos  CON    P     AN      0.42
+   XN11    nmos  CO     CON   VSS     0.74
+   XP11    pmos  CO     CON   VDD     1.12
+   ======  ====  =====  ====  ======  ======
+
+Stick diagram
+~~~~~~~~~~~~~
+
+Both rows use one column order in four diffusion strips. Read left to right, with gates in capitals and nodes in brackets, the NMOS row is::
+
+   [CO] CON [VSS] A [AN] | [B] AN [P] B [AN] | [AN] PN [CON] P [CI_N] PN [T] CI_N [PN] | [PN] P [VSS] T [S]
+
+and the PMOS row is::
+
+   [CO] CON [VDD] A [AN] | [B] A [P] B [A] | [AN] P [CON] PN [CI_N] P [T] CI_N [P] | [PN] P [VDD] T [S]
+
+The carry select and the sum block share the CI_N node, so they form one strip of four columns. Every net of a shared node has diffusion in both rows or is a rail, so every shared node is contacted. The gates of the third strip alternate between P and PN in each row. The PMOS gates of P (XP10, XP5) and the P inverter take P from the over track, and the NMOS gates of PN (XN10, XN5) take PN from the under track. XN9 takes P from XP5 and XP9 takes PN from XN10, through two crossovers in the channel. XN6's PN node and XP6's P node differ, so the P inverter begins a strip of its own.
+
+.. table:: Gate columns of etal_fai_1, with the node to the right of each column (N / P)
+
+   ============  =================  ================  ====================================================
+   x (µm)        devices            gate N / P        node to the right
+   ============  =================  ================  ====================================================
+   0.515         XN11, XP11         CON / CON         rail (CO at 0.26 on the left)
+   1.025         XN1, XP1           A / A             AN / AN, end of strip 1
+   1.42, 1.57    gap                                  AN contact on the nmos join, CON contact on the bottom track
+   2.115         XN2, XP2           AN / A            P / P (B at 1.86 on the left)
+   2.625         XN3, XP3           B / B             AN / A, end of strip 2
+   3.165, 3.415  gap                                  AN column and P column
+   3.955         XN10, XP10         PN / P            CON / CON (AN at 3.70 on the left)
+   4.465         XN9, XP9           P / PN            CI_N / CI_N
+   4.975         XN5, XP5           PN / P            T / T
+   5.485         XN6, XP6           CI_N / CI_N       PN / P, end of strip 3
+   6.025         gap                                  PN column
+   6.565         XN4, XP4           P / P             rail (PN at 6.31 on the left)
+   7.145         XN7, XP7           T / T             S / S
+   ============  =================  ================  ====================================================
+
+.. table:: Tracks of etal_fai_1
+
+   ===========  ======  ========  ==========================================================
+   track        y (µm)  layer     nets, with their x span in µm
+   ===========  ======  ========  ==========================================================
+   under        0.315   GatPoly   CON 0.515 to 1.57, AN 2.115 to 3.165, PN 3.955 to 6.025
+   bottom       0.52    Metal1    CON 1.57 to 4.21, PN 5.74 to 6.31
+   nmos join    1.38    Metal1    AN 1.28 to 1.42, AN 2.88 to 3.70, T 5.23 to 6.96
+   nmos join    1.38    GatPoly   AN 1.42 to 2.115
+   p cross      1.59    GatPoly   P 4.465 to 4.975
+   bar          1.72    GatPoly   T 6.96 to 7.145
+   pn cross     1.90    GatPoly   PN 3.955 to 4.465
+   b run        1.95    GatPoly   B 1.86 to 2.625
+   high bar     2.06    Metal1    P 2.37 to 3.26, T 5.77 to 6.96
+   high bar     2.06    GatPoly   P 3.26 to 3.415
+   pmos join    2.40    Metal1    T 5.23 to 5.77, PN 6.17 to 6.31
+   pmos join    2.40    GatPoly   PN 6.025 to 6.17
+   top          3.26    Metal1    A 2.88 to 3.02, P 5.74 to 6.025
+   over         3.465   GatPoly   A 1.025 to 3.02, P 3.415 to 6.565
+   ===========  ======  ========  ==========================================================
+
+The left half is etal_fa_1's. CON runs on the bottom track under the XOR and in poly under the A inverter to XN11's gate. AN reaches XN2's gate from the A inverter on the nmos join and from the XOR's AN node on the under track, through the AN column at 3.165 µm. A runs over the PMOS row to XP1, XP2 and a contact on XP3's A node. P leaves the XOR's node on the high bar and rises in poly at 3.415 µm to the over track, which a contact at 6.025 µm also joins to XP6's P node.
+
+PN leaves the under track at 6.025 µm in a poly column that passes between the NMOS diffusions of the third and fourth strip. It meets the PN nodes of XN6 and XN4 at a contact on the bottom track and that of XP4 at a contact on the pmos join. T joins its NMOS node on the nmos join and its PMOS node on the pmos join and the high bar at a contact beside the output gate at 6.96 µm. Between the two arms of T, CI_N reaches from its node column at 4.72 µm to a contact on its own gate column. It cannot leave its node in poly, because a poly contact between two gate columns of the third strip, 0.51 µm apart, would come within 0.04 µm of the poly beside it. The PN column must pass the arms of T in poly, which sets the gap before the P inverter at 1.08 µm instead of the 1.02 µm that separate diffusions need.
+
+Every pin is a Metal1 plate on which a Via1 fits: CO 0.13 to 0.95 µm at 1.45 to 2.05 µm, B 1.59 to 2.06 µm at 1.64 to 2.51 µm, A 2.285 to 3.265 µm on the top track, CI_N 4.52 to 5.51 µm at 1.64 to 2.14 µm, and S 7.13 to 7.59 µm at 2.32 to 2.70 µm, above the T contact. The template deck finds a Via1 on a Metal2 track for A, CI_N and CO in 14 of 14 placements and for B and S in 8.
+
+The cell is 16 sites wide (7.68 µm), two under the target of 18. Against etal_fa_1, the CI inverter and the gap after it are gone, and the carry select and sum block share one strip. The gap after the A inverter is 1.09 µm (1.23 µm in etal_fa_1), the gap after the XOR 1.33 µm (1.49 µm), and the outer gates are 0.515 µm and 0.535 µm from the cell edges. The NMOS graph has four nets of odd degree and the PMOS graph six, so with aligned rows the PMOS row needs at least three strips, against four here. A search over column orders, with every device free to be mirrored, found 72 orders with three strips in each row (up to reading direction). In the four that keep both output inverters at the cell ends, T or CON would have to cross the XOR or the whole select strip to reach its inverter. None of them was drawn, and no 15-site layout was found.
 
 etal_fam_1
 ----------
@@ -375,7 +477,7 @@ The levels were simulated on the schematic netlists in ngspice, with no layout p
    slow_1p08V_125C  mos_ss  1.08 V  125 °C
    ===============  ======  ======  ===========
 
-Each cell is stepped through every input vector in binary order with 100 ps input edges, and every output is loaded with 300 fF, the largest load of the Liberty tables. Each vector is held for 10 ns and the outputs are sampled 10 ps before the next edge. The hold is 1.9 times the slowest settling to within 1 % of vdd seen over every vector of the three cells (5.25 ns, etal_fam_1 at the slow corner). The expected value of each output is computed from the function in the cell's toml. An output passes when every high is within 10 % of vdd from vdd and every low within 10 % of vdd from 0.
+Each cell is stepped through every input vector in binary order with 100 ps input edges, and every output is loaded with 300 fF, the largest load of the Liberty tables. Each vector is held for 10 ns and the outputs are sampled 10 ps before the next edge. The hold is 1.9 times the slowest settling to within 1 % of vdd seen over every vector of the four library cells (5.25 ns, etal_fam_1 at the slow corner). The expected value of each output is computed from the function in the cell's toml. An output passes when every high is within 10 % of vdd from vdd and every low within 10 % of vdd from 0.
 
 .. table:: Output levels, from ``$PYTHON_EXE benches/levels.py`` run on 2026-12-21 after the dense redraw
 
@@ -388,6 +490,10 @@ Each cell is stepped through every input vector in binary order with 100 ps inpu
    etal_fa_1    typ_1p20V_25C    S       1200.000          0.000             yes
    etal_fa_1    slow_1p08V_125C  CO      1079.985          0.001             yes
    etal_fa_1    slow_1p08V_125C  S       1079.984          0.001             yes
+   etal_fai_1   typ_1p20V_25C    CO      1200.000          0.000             yes
+   etal_fai_1   typ_1p20V_25C    S       1200.000          0.000             yes
+   etal_fai_1   slow_1p08V_125C  CO      1079.983          0.001             yes
+   etal_fai_1   slow_1p08V_125C  S       1079.985          0.001             yes
    etal_fam_1   typ_1p20V_25C    CO      1200.000          0.000             yes
    etal_fam_1   typ_1p20V_25C    S       1200.000          0.000             yes
    etal_fam_1   slow_1p08V_125C  CO      1079.984          0.001             yes

@@ -146,26 +146,31 @@ The two orientations are R0 and MY. A row flipped in y (MX, FS in DEF) leaves ev
 
 .. table:: etal cells, ``python -m etal.decks template build/gds/NAME.gds --access``
 
-   ===========  ===  ==========  ================
-   cell         pin  placements  offsets R0 / MY
-   ===========  ===  ==========  ================
-   etal_fa_1    A    14 of 14    all / all
-   etal_fa_1    B    12 of 14    0-5 / 0-2 4-6
-   etal_fa_1    CI   14 of 14    all / all
-   etal_fa_1    CO   14 of 14    all / all
-   etal_fa_1    S    14 of 14    all / all
-   etal_fam_1   A    14 of 14    all / all
-   etal_fam_1   B    12 of 14    0 2-6 / 1-6
-   etal_fam_1   CI   14 of 14    all / all
-   etal_fam_1   CO   12 of 14    0-2 4-6 / 0-4 6
-   etal_fam_1   S    14 of 14    all / all
-   etal_mux2_1  A0   4 of 14     4 5 / 0 1
-   etal_mux2_1  A1   6 of 14     1-3 / 2-4
-   etal_mux2_1  S    6 of 14     0 1 6 / 4-6
-   etal_mux2_1  X    14 of 14    all / all
-   ===========  ===  ==========  ================
+   ===========  ====  ==========  ================
+   cell         pin   placements  offsets R0 / MY
+   ===========  ====  ==========  ================
+   etal_fa_1    A     14 of 14    all / all
+   etal_fa_1    B     12 of 14    0-5 / 0-2 4-6
+   etal_fa_1    CI    14 of 14    all / all
+   etal_fa_1    CO    14 of 14    all / all
+   etal_fa_1    S     14 of 14    all / all
+   etal_fai_1   A     14 of 14    all / all
+   etal_fai_1   B     8 of 14     3-6 / 0-2 6
+   etal_fai_1   CI_N  14 of 14    all / all
+   etal_fai_1   CO    14 of 14    all / all
+   etal_fai_1   S     8 of 14     2-5 / 0-3
+   etal_fam_1   A     14 of 14    all / all
+   etal_fam_1   B     12 of 14    0 2-6 / 1-6
+   etal_fam_1   CI    14 of 14    all / all
+   etal_fam_1   CO    12 of 14    0-2 4-6 / 0-4 6
+   etal_fam_1   S     14 of 14    all / all
+   etal_mux2_1  A0    4 of 14     4 5 / 0 1
+   etal_mux2_1  A1    6 of 14     1-3 / 2-4
+   etal_mux2_1  S     6 of 14     0 1 6 / 4-6
+   etal_mux2_1  X     14 of 14    all / all
+   ===========  ====  ==========  ================
 
-Every etal signal pin serves at least 4 of the 14 placements, and the median of the 14 etal signal pins is 14, against 6 for the kit's signal pins (2026-12-21, after the dense redraw). The lowest is etal_mux2_1 A0, a 0.33 um wide plate between the SN and M columns.
+Every etal signal pin serves at least 4 of the 14 placements, and the median of the 19 etal signal pins is 14, against 6 for the kit's signal pins (2026-12-21, with etal_fai_1). The lowest is etal_mux2_1 A0, a 0.33 um wide plate between the SN and M columns.
 
 .. table:: Kit cells, ``python -m etal.decks template $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds --library --access``
 
@@ -209,7 +214,7 @@ The result is read from the database. After ``pin_access`` the script prints one
    signal pins of the LEF that differ from the metadata, a missing file            2
    ==============================================================================  ======
 
-OpenROAD stops ``pin_access`` with DRT-0073 for each pin that has no access point, so that case is read from those lines, each of which must name a placement of the row. On 2026-12-21 ``python -m etal.access`` gave an access point to all 196 pin placements of etal_fa_1, etal_fam_1 and etal_mux2_1 (14 placements of 5, 5 and 4 signal pins). A copy of etal.lef in which the S pin of etal_mux2_1 is a 0.100 by 0.160 um rectangle fails with 14 missing access points, a case in tests/test_template.py.
+OpenROAD stops ``pin_access`` with DRT-0073 for each pin that has no access point, so that case is read from those lines, each of which must name a placement of the row. On 2026-12-21 ``python -m etal.access`` gave an access point to all 266 pin placements of etal_fa_1, etal_fai_1, etal_fam_1 and etal_mux2_1 (14 placements of 5, 5, 5 and 4 signal pins). A copy of etal.lef in which the S pin of etal_mux2_1 is a 0.100 by 0.160 um rectangle fails with 14 missing access points, a case in tests/test_template.py.
 
 Kit findings
 ------------

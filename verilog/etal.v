@@ -26,6 +26,30 @@ module etal_fa_1 (A, B, CI, CO, S);
   endspecify
 endmodule
 
+module etal_fai_1 (A, B, CI_N, CO, S);
+  input A;
+  input B;
+  input CI_N;
+  output CO;
+  output S;
+  assign S = ~(A^B^CI_N);
+  assign CO = (A&B)|(A&~CI_N)|(B&~CI_N);
+  specify
+    (A +=> CO) = (0.342194, 0.323921);
+    (B +=> CO) = (0.318814, 0.294273);
+    (CI_N -=> CO) = (0.155765, 0.157798);
+    if ((~B&CI_N)|(B&~CI_N)) (A +=> S) = (0.324086, 0.343835);
+    if ((~B&~CI_N)|(B&CI_N)) (A -=> S) = (0.29013, 0.365653);
+    if ((~A&CI_N)|(A&~CI_N)) (B +=> S) = (0.30086, 0.351472);
+    if ((~A&~CI_N)|(A&CI_N)) (B -=> S) = (0.30027, 0.314666);
+    if ((~A&B)|(A&~B)) (CI_N +=> S) = (0.184529, 0.242528);
+    if ((~A&~B)|(A&B)) (CI_N -=> S) = (0.142739, 0.142764);
+    ifnone (A => S) = (0.324086, 0.365653);
+    ifnone (B => S) = (0.30086, 0.351472);
+    ifnone (CI_N => S) = (0.184529, 0.242528);
+  endspecify
+endmodule
+
 module etal_fam_1 (A, B, CI, CO, S);
   input A;
   input B;

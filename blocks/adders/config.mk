@@ -1,5 +1,5 @@
 ETAL_ROOT ?= $(abspath $(dir $(DESIGN_CONFIG))../..)
-ETAL_CELLS = etal_fa_1 etal_fam_1 etal_mux2_1
+ETAL_CELLS = etal_fa_1 etal_fai_1 etal_fam_1 etal_mux2_1
 
 export DESIGN_NAME = adders
 export PLATFORM = ihp-sg13g2
