@@ -9,7 +9,8 @@ TEST_CELLS = $(filter-out $(ROW_CELLS),$(CELLS))
 NPROC = $(shell nproc)
 
 # klayout-pex extracts the test cases outside the rows; it runs on Python 3.12
-KPEX_PYTHON ?= $(firstword $(wildcard /root/.pyenv/versions/3.12.*/bin/python3.12) $(shell command -v python3.12))
+KPEX_PYTHON ?= $(firstword $(wildcard $(shell pyenv root 2>/dev/null)/versions/3.12*/bin/python3.12) \
+	$(shell python3.12 -c 'import sys; print(sys.executable)' 2>/dev/null))
 KPEX = build/kpex/venv/bin/kpex
 
 .PHONY: all rules cells lef extract lib lib-typ lib-slow verilog block decks template bulk diffusion restoration swing \

@@ -22,8 +22,6 @@ Each cell is drawn dense. Neighbours on one net share diffusion, a series node t
 
 The etal widths are those of the recipes in cells/, the kit's those of sg13g2_stdcell.lef. Before is the layout with 0.50 µm and 0.75 µm internal devices, each in a diffusion island of its own or shared in pairs (2026-12-20), after the dense redraw (2026-12-21). etal_mux2_1 is at the floor of 9 sites that its topology allows. etal_fa_1 misses the redraw's target of 18 sites by one, for the reason given in its section. case_fa12 is a test case outside the rows and no library cell.
 
-The etal widths are those of the recipes in cells/, the kit's those of sg13g2_stdcell.lef.
-
 An input may reach a source or drain inside the cell (the diffusion_inputs listed in the cell's toml), but no output is connected to an input through a channel. Every output is the drain of a complementary inverter.
 
 etal_mux2_1
@@ -439,7 +437,7 @@ The shift makes the two B inverters straight columns that share their rail node,
 
 X runs from XN3's node at the left end down to a contact at 0.18 µm and in poly under the NMOS row to the carry cell's gate column. The enclosed X node of the sum cell goes up to the top track, left to 2.80 µm, down through the gap in the PMOS row, where it crosses the B run in Metal1, and in poly from the x cut down to the under track. XN goes down from XP4's node at 2.36 µm as a full strap through the gap in the NMOS row and along the bottom track to the enclosed XN node. A rises from XN3's gate at 0.53 µm, beside the PMOS row, and runs over it in poly to XP4, XP3 (and so XN4) and a contact on the carry cell's A node. The B run joins both inverter gates in the channel and ends on the B column. CI runs in poly from its gate column under the S column to a contact on the carry cell's CI node. The S and CO columns are drawn at wire width rather than as full straps, so that this contact fits between them. Every pin is a Metal1 plate on which a Via1 fits: A 4.25 to 5.15 µm on the top track, B 3.30 to 3.80 µm at 1.30 to 1.51 µm, CI 4.66 to 5.18 µm at 1.45 to 1.71 µm, S 3.96 to 4.48 µm at 2.25 to 2.46 µm, and CO 4.66 to 5.67 µm at 2.00 to 2.21 µm. The template deck finds a Via1 on a Metal2 track for A and CO in 14 of 14 placements, for B in 10, S in 8 and CI in 6.
 
-The cell is 12 sites wide (5.76 µm). Each row graph has six nets of odd degree (BN2, X, B, S, CO and CI below, BN1, B, XN, S, CO and A above), so each row needs three strips, and the floor by the rule of design review R15 is 3 × 0.30 + 6 × 0.51 + 2 × 0.21 = 4.38 µm, 10 sites. The two further sites go to the gaps that XN and X need to pass the rows. The inverters' rail node cuts both outer Metal1 tracks, so A and X can pass the first strips only in poly under and over the rows, and B's run must stay in the channel. X must then cross the B run in Metal1, which takes a gap of three columns in the PMOS row beside the column that carries XN down. No arrangement in 10 or 11 sites that routes was found, by hand or with a small grid router.
+The cell is 12 sites wide (5.76 µm). Each row graph has six nets of odd degree (BN2, X, B, S, CO and CI below, BN1, B, XN, S, CO and A above), so each row needs three strips, and the floor by the rule of design review R15 is 3 × 0.30 + 6 × 0.51 + 2 × 0.21 = 4.38 µm, 10 sites. The two further sites go to the gaps that XN and X need to pass the rows. The inverters' rail node cuts both outer Metal1 tracks, so A and X can pass the first strips only in poly under and over the rows, and B's run must stay in the channel. X must then cross the B run in Metal1, which takes a gap of three columns in the PMOS row beside the column that carries XN down. No arrangement in 10 or 11 sites that routes was found, among the recipes tried and with a small grid router run while the case was drawn.
 
 Output levels of case_fa12
 ~~~~~~~~~~~~~~~~~~~~~~~~~~

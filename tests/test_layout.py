@@ -93,6 +93,7 @@ ERRORS = [
     ("bare_strap", ('strap("N1"',), "N1 has no strap on its right: its node is shared without a contact"),
     ("share_pitch", ('share("N1"',), "N1 and N2 share diffusion only 510 nm apart, not 520"),
     ("step_too_far", ('share("N1"',), "N1 and N2 share diffusion only 510 to 810 nm apart, not 815"),
+    ("empty_plate", ('plate("A"',), "plate (600, 1500)-(600, 1800) is empty"),
 ]
 
 

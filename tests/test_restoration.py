@@ -154,7 +154,6 @@ def test_peg_fa18(tmp_path):
     ]
 
 
-@pytest.mark.skipif(not CASE_FA12.is_file(), reason="cells/case_fa12/case_fa12.spice is not drawn yet")
 def test_case_fa12_fails_on_both_outputs(tmp_path):
     result = run_deck("--netlist", CASE_FA12, "--cell", "case_fa12", "--lyrdb", tmp_path / "out.lyrdb")
     assert result.returncode == 1, result.stdout + result.stderr

@@ -11,16 +11,6 @@ B_RUN = 2000
 A_RISE = 530
 X_DROP = 2800
 
-
-def plate(net, left, bottom, right, top):
-    if right - left >= top - bottom:
-        half = (top - bottom) // 2
-        metal(net, (left + half, bottom + half), (right - half, bottom + half), width=top - bottom)
-    else:
-        half = (right - left) // 2
-        metal(net, (left + half, bottom + half), (left + half, top - half), width=right - left)
-
-
 # x mux nmos and both b inverters: x | a | bn1 | b | rail | b | bn2
 nmos("N3", x=575, w=0.42, nets="X A BN1")
 nmos("N1", x=1085, w=0.42, nets="BN1 B VSS")

@@ -12,16 +12,6 @@ B_RUN = 1950
 CI_RUN = 1890
 PN_CROSS = 1890
 
-
-def plate(net, left, bottom, right, top):
-    if right - left >= top - bottom:
-        half = (top - bottom) // 2
-        metal(net, (left + half, bottom + half), (right - half, bottom + half), width=top - bottom)
-    else:
-        half = (right - left) // 2
-        metal(net, (left + half, bottom + half), (left + half, top - half), width=right - left)
-
-
 # carry output and a inverter: co | con | rail | a | an
 nmos("N11", x=560, w=0.74, nets="CO CON VSS")
 pmos("P11", x=560, w=1.12, nets="CO CON VDD")

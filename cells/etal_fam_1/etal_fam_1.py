@@ -11,15 +11,6 @@ HIGH_JOIN = 2400
 BELOW = 1270
 ABOVE = 2510
 
-
-def plate(net, left, bottom, right, top):
-    if right - left >= top - bottom:
-        half = (top - bottom) // 2
-        metal(net, (left + half, bottom + half), (right - half, bottom + half), width=top - bottom)
-    else:
-        half = (right - left) // 2
-        metal(net, (left + half, bottom + half), (left + half, top - half), width=right - left)
-
 # carry output and carry series stack: co | con | vss | a | y | b | con
 nmos("N13", x=560, w=0.74, nets="CO CON VSS")
 pmos("P13", x=560, w=1.12, nets="CO CON VDD")

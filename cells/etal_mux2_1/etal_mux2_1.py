@@ -5,16 +5,6 @@ SN_POLY = 1700
 XN_BAR = 1720
 S_PAD = 2250
 
-
-def plate(net, left, bottom, right, top):
-    if right - left >= top - bottom:
-        half = (top - bottom) // 2
-        metal(net, (left + half, bottom + half), (right - half, bottom + half), width=top - bottom)
-    else:
-        half = (right - left) // 2
-        metal(net, (left + half, bottom + half), (left + half, top - half), width=right - left)
-
-
 # select inverter: sn | s | rail
 nmos("N1", x=560, w=0.42, nets="SN S VSS")
 pmos("P1", x=560, w=0.42, nets="SN S VDD")

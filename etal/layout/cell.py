@@ -117,7 +117,7 @@ class Recipe:
                             f"(0..{self.width}, {low}..{high})")
 
     def api(self):
-        names = ("cell", "nets", "nmos", "pmos", "gate", "contact", "poly", "metal", "strap", "pin", "share")
+        names = ("cell", "nets", "nmos", "pmos", "gate", "contact", "poly", "metal", "plate", "strap", "pin", "share")
         scope = {name: getattr(self, "do_" + name) for name in names}
         scope.update(TRACKS)
         return scope
@@ -188,6 +188,16 @@ class Recipe:
         line = self.caller_line()
         self.check_net(net, line)
         self.add("metal1", net, self.path_region(points, width, line), line)
+
+    def do_plate(self, net, left, bottom, right, top):
+        """A Metal1 rectangle, for a pin on which a via fits."""
+        line = self.caller_line()
+        self.check_net(net, line)
+        if left >= right or bottom >= top:
+            self.fail(line, f"plate ({left}, {bottom})-({right}, {top}) is empty")
+        for x, y in ((left, bottom), (right, top)):
+            self.check_point(x, y, line)
+        self.add("metal1", net, db.Region(db.Box(left, bottom, right, top)), line)
 
     def do_contact(self, net, x, y):
         line = self.caller_line()

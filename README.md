@@ -21,7 +21,7 @@ On a fresh machine two commands do all the work:
 | `$PYTHON_EXE` | a Python 3.11 with the klayout module |
 | Magic | device generation with the kit's magicrc |
 | ngspice | characterisation, the level, ripple and swing benches |
-| klayout-pex 0.6.12 | wiring capacitance of the test cases outside the rows, in a Python 3.12 environment (`KPEX_PYTHON`, by default pyenv's 3.12) |
+| klayout-pex 0.6.12 | wiring capacitance of the test cases outside the rows, in a Python 3.12 environment (`KPEX_PYTHON`, by default pyenv's 3.12 or a python3.12 on PATH) |
 | Icarus Verilog | a test compiles the Verilog models |
 | IHP SG13G2 kit | under `$PDK_ROOT/ihp-sg13g2` |
 | OpenROAD-flow-scripts | under `$FLOW_HOME`: the platform's make_tracks.tcl, the routed block, and OpenROAD for the pin-access gate |
