@@ -35,3 +35,27 @@ def test_mirror_adder_has_28_devices():
     devices = schematic_devices("etal_fam_1")
     assert len(devices) == 28
     assert Counter(model for model, _ in devices) == {"nmos": 14, "pmos": 14}
+
+
+def extracted_devices(name):
+    path = kit.BUILD / "extracted" / f"{name}.spice"
+    if not path.is_file():
+        raise FileNotFoundError(f"no extraction {path}; run make extract")
+    found = []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words and words[0][0] in "Xx":
+            model = next((word for word in words if word in MODELS), None)
+            if model is None:
+                raise ValueError(f"{path}: unparsed element {line}")
+            found.append(MODELS[model])
+    return found
+
+
+# release 0.1 names the 18-transistor PEG-FA Design 1; counted on signoff's extraction of the drawn cell. a missing
+# or garbled extraction raises, which the expected failure does not accept
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="etal_fa_1 restores both outputs with inverters: 22 devices against 18")
+def test_full_adder_has_the_18_devices_of_peg_fa_design_1():
+    devices = extracted_devices("etal_fa_1")
+    assert Counter(devices) == {"nmos": 9, "pmos": 9}, Counter(devices)
