@@ -20,9 +20,10 @@ CORNERS = {
 LOAD = 300e-15
 EDGE = 100e-12
 
-# 1% settling into 300 fF took at most 3.5 ns (typ) and 5.3 ns (slow) over
-# every vector of the four library cells, so 10 ns leaves 1.9 times the slow figure
-HOLD = 10e-9
+# 1% settling into 300 fF took at most 16.3 ns (typ) and 25.1 ns (slow) over every vector of the four
+# library cells, both in etal_fa_1, whose outputs are passed from inner nodes, so 50 ns leaves 2.0 times
+# the slow figure
+HOLD = 50e-9
 
 SWING = 0.10
 
@@ -41,7 +42,8 @@ class Cell:
     power: str
     ground: str
     functions: dict
-    restored: dict
+    # outputs judged against the rails; the metadata's reduced_swing are reported only
+    full_swing: dict
 
 
 # cell data
@@ -68,9 +70,20 @@ def load_cell(name):
     if len(power) != 1 or len(ground) != 1:
         raise SimulationError("needs exactly one power and one ground pin")
     outputs = having("output")
-    restored = data.get("restored", {})
+    reduced = reduced_swing(data, outputs, metadata.name)
     return Cell(name, netlist, ports, having("input"), outputs, power[0], ground[0], dict(data.get("function", {})),
-                {output: bool(restored.get(output, True)) for output in outputs})
+                {output: output not in reduced for output in outputs})
+
+
+def reduced_swing(data, outputs, where):
+    """The outputs that the metadata lists as not reaching their rails."""
+    reduced = data.get("reduced_swing", [])
+    if not isinstance(reduced, list) or not all(isinstance(pin, str) for pin in reduced):
+        raise SimulationError(f"{where}: reduced_swing is {reduced!r}, not a list of output names")
+    for pin in reduced:
+        if pin not in outputs:
+            raise SimulationError(f"{where}: reduced_swing names {pin}, which is not an output")
+    return set(reduced)
 
 
 def subckt_ports(netlist, name):
@@ -233,8 +246,8 @@ def judge(cell, corner, levels):
     for output, wanted in expected(cell).items():
         high, low = extremes(levels[output], wanted)
         passed = (high is None or high[0] >= vdd * (1 - SWING)) and (low is None or low[0] <= vdd * SWING)
-        # an output that is not meant to be restored is reported, not judged
-        if not cell.restored[output]:
+        # an output listed as reduced swing is reported, not judged
+        if not cell.full_swing[output]:
             passed = None
         rows.append({
             "cell": cell.name, "corner": corner, "output": output,

@@ -9,6 +9,7 @@ from levels import kit
 CASES = {
     "peg_fa18": kit.PROJECT / "tests/cases/peg_fa18.spice",
     "etal_fa_1": kit.PROJECT / "cells/etal_fa_1/etal_fa_1.spice",
+    "etal_fam_1": kit.PROJECT / "cells/etal_fam_1/etal_fam_1.spice",
 }
 
 CORNER = "typ_1p20V_25C"
@@ -16,8 +17,8 @@ BITS = 8
 EDGE = 100e-12
 END_LOAD = 10e-15
 
-# the slowest chain end (peg_fa18, rising) is within 2 mV of vdd when the next edge starts
-WINDOW = 5e-9
+# the slowest chain end (etal_fa_1, rising) is within 2 mV of vdd when the next edge starts
+WINDOW = 10e-9
 START = 1e-9
 STEP = "5p"
 

@@ -21,7 +21,7 @@ SAMPLE_BEFORE = 10e-12
 MAX_STEP = 20e-12
 LOAD = 5e-15
 
-# a restored output must settle within 10 % of vdd of its rail, as signoff's logic check asks
+# a full-swing output must settle within 10 % of vdd of its rail, as signoff's logic check asks
 SWING = 0.10
 
 # a carry output drives the carry input of the next cell, as in a ripple chain
@@ -43,7 +43,7 @@ class Cell:
     power: str
     ground: str
     functions: dict
-    restored: dict
+    full_swing: dict
 
 
 def read_metadata(name, cells_dir):
@@ -82,9 +82,12 @@ def load_cell(name, netlist, cells_dir):
     for output in outputs:
         if output not in functions:
             raise SwingError(f"cell {name}: no function for {output}")
-    restored = data.get("restored", {})
+    try:
+        reduced = levels.reduced_swing(data, outputs, f"cell {name}")
+    except levels.SimulationError as error:
+        raise SwingError(str(error)) from error
     return Cell(name, netlist, ports, inputs, outputs, power[0], ground[0], dict(functions),
-                {output: bool(restored.get(output, True)) for output in outputs})
+                {output: output not in reduced for output in outputs})
 
 
 # every ordered pair of input vectors once: an Euler circuit of the complete directed graph
@@ -190,7 +193,7 @@ def worst(samples):
     return high, low
 
 
-def restored_passes(high, low, vdd):
+def rails_pass(high, low, vdd):
     return (high is None or high[0] >= vdd * (1 - SWING)) and (low is None or low[0] <= vdd * SWING)
 
 
@@ -202,8 +205,8 @@ def judge(cell, corner, sequence, found):
                    for step, level in enumerate(found[output], 1)]
         high, low = worst(samples)
         rows.append({"cell": cell.name, "corner": corner, "output": output, "vdd": vdd, "high": high, "low": low,
-                     "restored": cell.restored[output],
-                     "passed": restored_passes(high, low, vdd) if cell.restored[output] else None})
+                     "full_swing": cell.full_swing[output],
+                     "passed": rails_pass(high, low, vdd) if cell.full_swing[output] else None})
     return rows
 
 

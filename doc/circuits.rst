@@ -1,7 +1,7 @@
 Circuits
 ========
 
-The library contains three cells built from gate diffusion input (GDI) stages, a 2-input multiplexer (etal_mux2_1), a full adder (etal_fa_1) and a full adder with an inverted carry input (etal_fai_1), and a static CMOS mirror adder (etal_fam_1) as the reference they are measured against. Every device is an sg13_lv_nmos or sg13_lv_pmos with L = 0.13 µm and one finger. Every NMOS bulk is on VSS and every PMOS bulk on VDD. The internal devices are 0.42 µm wide on both rows, the width of most inner devices of the kit's flip-flops, and each output is driven by an inverter of 0.74 µm and 1.12 µm, the sizes of sg13g2_inv_1.
+The library contains three cells built from gate diffusion input (GDI) stages, a 2-input multiplexer (etal_mux2_1), a full adder (etal_fa_1) and a full adder with an inverted carry input (etal_fai_1), and a static CMOS mirror adder (etal_fam_1) as the reference they are measured against. Every device is an sg13_lv_nmos or sg13_lv_pmos with L = 0.13 µm and one finger. Every NMOS bulk is on VSS and every PMOS bulk on VDD. The internal devices are 0.42 µm wide on both rows, the width of most inner devices of the kit's flip-flops. Each output of etal_mux2_1, etal_fai_1 and etal_fam_1 is driven by an inverter of 0.74 µm and 1.12 µm, the sizes of sg13g2_inv_1, and the outputs of etal_fa_1 by transmission gates and powered inverters of 0.42 µm.
 
 Each cell is drawn dense. Neighbours on one net share diffusion, a series node that needs no contact has none, a node shared by a 0.42 µm device and an inverter-sized one is contacted by the narrower device, and nets that drive gates cross the channel or run under and over the rows in poly. Every signal pin is a Metal1 bar or plate on which a Via1 fits.
 
@@ -11,7 +11,7 @@ Each cell is drawn dense. Neighbours on one net share diffusion, a series node t
    cell            sites, before   sites, after   width (µm)
    ==============  ==============  =============  ===========
    etal_mux2_1     10              9              4.32
-   etal_fa_1       25              19             9.12
+   etal_fa_1       25              16             7.68
    etal_fai_1      (not drawn)     16             7.68
    etal_fam_1      (not drawn)     20             9.60
    case_fa12       (not drawn)     12             5.76
@@ -20,9 +20,9 @@ Each cell is drawn dense. Neighbours on one net share diffusion, a series node t
    sg13g2_mux2_1                   10             4.80
    ==============  ==============  =============  ===========
 
-The etal widths are those of the recipes in cells/, the kit's those of sg13g2_stdcell.lef. Before is the layout with 0.50 µm and 0.75 µm internal devices, each in a diffusion island of its own or shared in pairs (2026-12-20), after the dense redraw (2026-12-21). etal_mux2_1 is at the floor of 9 sites that its topology allows. etal_fa_1 misses the redraw's target of 18 sites by one, for the reason given in its section. case_fa12 is a test case outside the rows and no library cell.
+The etal widths are those of the recipes in cells/, the kit's those of sg13g2_stdcell.lef. Before is the layout with 0.50 µm and 0.75 µm internal devices, each in a diffusion island of its own or shared in pairs (2026-12-20), after the dense redraw (2026-12-21). Before and after, etal_fa_1 held 22 devices, and in its 18-device form of 2026-12-21 it is 16 sites wide, two under the redraw's target of 18. etal_mux2_1 is at the floor of 9 sites that its topology allows. case_fa12 is a test case outside the rows and no library cell.
 
-An input may reach a source or drain inside the cell (the diffusion_inputs listed in the cell's toml), but no output is connected to an input through a channel. Every output is the drain of a complementary inverter.
+An input may reach a source or drain inside the cell (the diffusion_inputs listed in the cell's toml). In etal_mux2_1, etal_fai_1 and etal_fam_1 no output is connected to an input through a channel, and every output is the drain of a complementary inverter. etal_fa_1 is the 18-device cell that release 0.1 names, whose S and CO are passed from its inputs through channels.
 
 etal_mux2_1
 -----------
@@ -69,18 +69,18 @@ and the PMOS row is the same with VDD for VSS and S and SN exchanged on the two 
 etal_fa_1
 ---------
 
-The full adder implements the equations of PEG-FA Design 1 in "Energy-efficient GDI full adder cells AEG-FA and PEG-FA" (section III.B, Eq. 9 and Eq. 10)::
+The full adder is PEG-FA Design 1 of "Energy-efficient GDI full adder cells AEG-FA and PEG-FA" (section III.B, Eq. 9 and Eq. 10), in 18 devices::
 
    S  = A xor B xor CI
    CO = CI (A xor B) + A (A xnor B)
 
-Unlike the paper's cell, both outputs are restored by inverters, so the carry passes from CI to CO through gates and never through a channel.
+The paper's figure of the cell is missing from our copy, so the circuit is built from the two equations and the text of section III.B, which names a parallel full-swing XOR and XNOR that select the carry and no inverted carry input. tests/cases/peg_fa18.spice holds the same reading with the 0.50 µm and 0.75 µm devices of the earlier layouts.
 
-P = A xor B is formed by a transmission gate and a powered inverter. The transmission gate passes B while A is low (NMOS gate AN, PMOS gate A). The powered inverter has B on both gates, its PMOS source on A and its NMOS source on AN, so it drives the inverse of B at full swing while A is high. An inverter makes PN from P.
+An inverter makes AN from A. P = A xor B is formed by a transmission gate and a powered inverter. The transmission gate passes B while A is low (NMOS gate AN, PMOS gate A). The powered inverter has B on both gates, its PMOS source on A and its NMOS source on AN, so it drives the inverse of B at full swing while A is high. PN = A xnor B is the mirror of it, with A and AN exchanged on the gates of the transmission gate and on the sources of the powered inverter.
 
-SN = P xnor CI repeats the structure one level on. A transmission gate passes CI while P is high, and a powered inverter with CI on both gates and its sources on PN (PMOS) and P (NMOS) drives the inverse of CI while P is low. The output inverter makes S = P xor CI.
+S = P xor CI repeats the structure one level on. A transmission gate passes CI while P is low (NMOS gate PN, PMOS gate P), and a powered inverter with CI on both gates, its PMOS source on P and its NMOS source on PN, drives the inverse of CI while P is high. Two transmission gates select CO = P ? CI : A, passing CI while P is high and A while P is low, which is Eq. 10 because A equals B whenever P is low.
 
-For the carry, an inverter makes CIN from CI. Two transmission gates select CON = P ? CIN : AN, passing CIN while P is high and AN while P is low. The output inverter makes CO = P ? CI : A, which is Eq. 10 because A equals B whenever P is low.
+Neither output is restored. Each level reaches S and CO through a transmission gate, or through the device of a powered inverter that passes it without loss (a PMOS from P at 1, an NMOS from PN at 0), so both outputs reach their rails, but the charge of an output's load comes from an input pin or through two channels from one. CI drives CO through one transmission gate in every bit, so a ripple chain of etal_fa_1 is one RC ladder from the chain input (see Carry ripple). The metadata marks S and CO as not restored for the restoration deck.
 
 .. table:: etal_fa_1 devices
 
@@ -93,69 +93,84 @@ For the carry, an inverter makes CIN from CI. Two transmission gates select CON 
    XP2     pmos  P      A     B       0.42
    XN3     nmos  P      B     AN      0.42
    XP3     pmos  P      B     A       0.42
-   XN4     nmos  PN     P     VSS     0.42
-   XP4     pmos  PN     P     VDD     0.42
-   XN5     nmos  SN     P     CI      0.42
-   XP5     pmos  SN     PN    CI      0.42
-   XN6     nmos  SN     CI    P       0.42
-   XP6     pmos  SN     CI    PN      0.42
-   XN7     nmos  S      SN    VSS     0.74
-   XP7     pmos  S      SN    VDD     1.12
-   XN8     nmos  CIN    CI    VSS     0.42
-   XP8     pmos  CIN    CI    VDD     0.42
-   XN9     nmos  CON    P     CIN     0.42
-   XP9     pmos  CON    PN    CIN     0.42
-   XN10    nmos  CON    PN    AN      0.42
-   XP10    pmos  CON    P     AN      0.42
-   XN11    nmos  CO     CON   VSS     0.74
-   XP11    pmos  CO     CON   VDD     1.12
+   XN4     nmos  PN     A     B       0.42
+   XP4     pmos  PN     AN    B       0.42
+   XN5     nmos  PN     B     A       0.42
+   XP5     pmos  PN     B     AN      0.42
+   XN6     nmos  S      PN    CI      0.42
+   XP6     pmos  S      P     CI      0.42
+   XN7     nmos  S      CI    PN      0.42
+   XP7     pmos  S      CI    P       0.42
+   XN8     nmos  CO     P     CI      0.42
+   XP8     pmos  CO     PN    CI      0.42
+   XN9     nmos  CO     PN    A       0.42
+   XP9     pmos  CO     P     A       0.42
    ======  ====  =====  ====  ======  ======
 
 Stick diagram
 ~~~~~~~~~~~~~
 
-Both rows use one column order in five diffusion strips. The devices that are not complementary pairs (the transmission gates and the powered inverters) have different gate nets in the two rows, so their columns are split in the channel, and the nets meet their gates from the poly tracks under and over the rows. Every net has diffusion in both rows, so every shared node is contacted, and each diffusion net is joined across the channel by a Metal1 column.
+Both rows use one column order in four diffusion strips: the A inverter, the XNOR, the XOR, and the carry and sum stages, which share the CI node. Read left to right, with gates in capitals and nodes in brackets, the NMOS row is::
+
+   [VSS] A [AN] | [A] B [PN] A [B] | [B] AN [P] B [AN] | [A] PN [CO] P [CI] PN [S] CI [PN]
+
+and the PMOS row is::
+
+   [VDD] A [AN] | [AN] B [PN] AN [B] | [B] A [P] B [A] | [A] P [CO] PN [CI] P [S] CI [P]
+
+The XNOR strip is the XOR strip mirrored, with A and AN exchanged and PN for P. Every shared node is contacted. The gates of the fourth strip alternate between P and PN in each row. The PMOS gates of P (XP9, XP6) take P from the over track and the NMOS gates of PN (XN9, XN6) take PN from the under track, and XN8 and XP8 take theirs from XP6 and XN9 through two crossovers in the channel.
 
 .. table:: Gate columns of etal_fa_1, with the node to the right of each column (N / P)
 
-   ==========  =================  ================  ===============================================
-   x (µm)      devices            gate N / P        node to the right
-   ==========  =================  ================  ===============================================
-   0.56        XN11, XP11         CON / CON         rail (CO at 0.305 on the left)
-   1.07        XN1, XP1           A / A             AN / AN, end of strip 1
-   1.675       gap                                  CON contact under the row, AN in poly
-   2.30        XN2, XP2           AN / A            P / P (B at 2.045 on the left)
-   2.81        XN3, XP3           B / B             AN / A, end of strip 2
-   3.35, 3.75  gap                                  AN column and P column
-   4.30        XN10, XP10         PN / P            CON / CON (AN at 4.045 on the left)
-   4.81        XN9, XP9           P / PN            CIN / CIN
-   5.32        XN8, XP8           CI / CI           rail, end of strip 3
-   6.34        XN5, XP5           P / PN            SN / SN (CI at 6.085 on the left)
-   6.85        XN6, XP6           CI / CI           P / PN, end of strip 4
-   7.39        gap                                  PN crossunder to the over track
-   7.93        XN4, XP4           P / P             rail (PN at 7.675 on the left)
-   8.51        XN7, XP7           SN / SN           S / S
-   ==========  =================  ================  ===============================================
+   ==================  ===========  ==========  ========================================================
+   x (µm)              devices      gate N / P  node to the right
+   ==================  ===========  ==========  ========================================================
+   0.515               XN1, XP1     A / A       AN / AN, end of strip 1 (rail at 0.26 on the left)
+   1.14                gap                      A contact under the NMOS row, AN contact at the PMOS row
+   1.765               XN5, XP5     B / B       PN / PN (A / AN at 1.51 on the left)
+   2.275               XN4, XP4     A / AN      B / B, end of strip 2
+   2.925               gap                      AN poly column under the B plate
+   3.575               XN2, XP2     AN / A      P / P (B at 3.32 on the left)
+   4.085               XN3, XP3     B / B       AN / A, end of strip 3
+   4.48, 4.625, 4.875  gap                      A contact on the top track, AN column, P column
+   5.415               XN9, XP9     PN / P      CO / CO (A at 5.16 on the left)
+   5.925               XN8, XP8     P / PN      CI / CI
+   6.435               XN6, XP6     PN / P      S / S
+   6.945               XN7, XP7     CI / CI     PN / P, end of strip 4
+   7.34                                         P contact on the top track
+   ==================  ===========  ==========  ========================================================
 
 .. table:: Tracks of etal_fa_1
 
-   ===============  ============  ========  ==============================================
-   track            y (µm)        layer     nets, with their x span in µm
-   ===============  ============  ========  ==============================================
-   under            0.315         GatPoly   CON 0.56 to 1.635, AN 2.30 to 3.35, P 3.75 to 7.93
-   bottom           0.52          Metal1    CON 1.635 to 4.555, P 7.105 to 7.305
-   nmos join        1.38          Metal1    AN 1.325 to 2.30, AN 3.065 to 4.045, PN 7.39 to 7.675
-   bar              1.72          Metal1    CI 5.505 to 6.085, SN 6.595 to 8.325
-   channel poly     1.89 to 1.95  GatPoly   B 2.045 to 2.81, PN 4.30 to 4.81, CI 6.085 to 6.85
-   high bar         2.06          Metal1    P 2.555 to 3.605
-   pmos join        2.40          Metal1    PN 7.105 to 7.675
-   top              3.26          Metal1    A 3.065 to 3.265
-   over             3.465         GatPoly   A 1.07 to 3.265, P 3.75 to 4.30, PN 4.81 to 7.39
-   ===============  ============  ========  ==============================================
+   ===========  ======  ========  ==========================================================
+   track        y (µm)  layer     nets, with their x span in µm
+   ===========  ======  ========  ==========================================================
+   under        0.315   GatPoly   A 0.515 to 2.275, AN 2.925 to 4.625, PN 5.415 to 6.435
+   gate end     0.48    Metal1    A 1.14 to 1.51, PN contact at 5.415
+   bottom       0.52    Metal1    PN 2.02 to 7.20
+   nmos join    1.38    Metal1    AN 4.34 to 4.625, S 6.69 to 7.23
+   p cross      1.59    GatPoly   P 5.925 to 6.435
+   pn cross     1.90    GatPoly   PN 5.415 to 5.925
+   b run        1.95    GatPoly   B 1.765 to 2.53, B 3.32 to 4.085
+   high bar     2.06    Metal1    P 3.83 to 4.72
+   high bar     2.06    GatPoly   P 4.72 to 4.875
+   pmos join    2.40    Metal1    S 6.69 to 7.23
+   pmos row     2.83    Metal1    AN 0.77 to 1.51
+   top          3.26    Metal1    A 0.70 to 5.16, P 7.20 to 7.34
+   over         3.465   GatPoly   AN 1.14 to 2.925, A 3.575 to 4.48, P 4.875 to 7.34
+   ===========  ======  ========  ==========================================================
 
-The transmission gates of the carry take P from the under track (XN9) and the over track (XP10). XP9 takes PN from the over track, and a poly crossover in the channel gives XN10's gate the same PN. CON runs on the bottom track under the XOR and then in poly under the A inverter to XN11's gate. The pins are plates: CO, B, CI and S in the channel and A on the top track.
+P leaves the XOR's node column at 3.83 µm on the high bar and rises in poly at 4.875 µm to the over track, which feeds XP9 and XP6 and ends at a contact on the top track beside XP7's P node. PN leaves the XNOR's node column at 2.02 µm downwards and runs on the bottom track to XN7's PN node at the right end. On its way it meets a contact on the end of XN9's gate at 5.415 µm, from which the under track feeds XN6.
 
-The cell is 19 sites wide (9.12 µm) against the redraw's target of 18. The NMOS graph has eight nets of odd degree, so each row needs four strips, and the layout uses five, so that the A inverter, the XOR, the carry select, the sum and the PN inverter each meet the next at a gap. The P node of the XOR is a Metal1 column through the channel, so CON, AN and A must pass it under, over, below and above the rows. The gap after the XOR must carry both the P column, which feeds the under track for XN9 and the over track for XP10, and one more vertical transfer, for AN or for A's contact to XP3's source. No arrangement that was tried fitted both into one gap, and with every other gap at its minimum the topology needs about 8.7 to 8.8 µm against the 8.64 µm of 18 sites. The miss stands in signoff/pending.
+A runs in poly from the inverter gate along the under track to XN4's gate, and a contact on that poly at 1.14 µm joins XN5's A node. A contact at 0.70 µm on the top end of the inverter gate puts A on the top track, which joins XP3's A node and the A node of the fourth strip (a node column at 5.16 µm), and a contact at 4.48 µm feeds XP2's gate from the over track. The top contact sits 0.185 µm right of the inverter gate so that its Metal1 pad keeps 0.18 µm from the VDD strap.
+
+AN joins its NMOS and PMOS nodes at the inverter in a column at 0.77 µm and continues in the PMOS row to XP5's AN node. A contact at 1.14 µm, between the PMOS diffusions of the inverter and the XNOR, takes it to the over track for XP4's gate. At 2.925 µm the poly drops under the B plate to the under track, which feeds XN2's gate and rises at 4.625 µm to a contact on the nmos join beside XN3's AN node.
+
+B is one plate over the four B nodes of the XNOR and the XOR. A contact on the plate at 2.53 µm feeds the XNOR's B column at 1.765 µm, and one at 3.32 µm the XOR's B column at 4.085 µm, both on the b run under the node columns of PN and P. CI joins its two nodes in a column at 6.18 µm, and its plate reaches a contact on its gate column at 6.83 µm. S joins its nodes in two arms on the nmos and pmos joins around the CI plate, closed by a column at 7.23 µm. CO joins its nodes in a column at 5.67 µm.
+
+Every pin is a Metal1 plate on which a Via1 fits: A 1.48 to 2.46 µm on the top track, B 2.40 to 3.45 µm at 0.82 to 2.96 µm, CO 5.47 to 5.87 µm at 1.45 to 2.35 µm, CI 6.05 to 6.97 µm at 1.64 to 2.14 µm, and S 7.15 to 7.57 µm at 1.50 to 2.30 µm. The B plate keeps 0.22 µm from the bottom and top tracks and the CO plate is shorter than 1 µm, because of M1.e. The template deck finds a Via1 on a Metal2 track for A, B and CI in 14 of 14 placements and for CO and S in 8.
+
+The cell is 16 sites wide (7.68 µm). With four strips and nine columns the floor by the rule of design review R15 is 4 × 0.30 + 9 × 0.51 + 3 × 0.21 = 6.42 µm, 14 sites. The three gaps are wider than the 1.02 µm between gates that separate diffusions need. The first is 1.25 µm, so that the AN contact's poly pad keeps 0.07 µm from both PMOS diffusions. The second is 1.30 µm, so that the AN poly column keeps 0.18 µm from both B contacts, and the third is 1.33 µm, for the A contact and the AN and P columns. At the right end the P contact and the S plate lie beyond the last column. The NMOS graph has two nets of odd degree (VSS and PN) and the PMOS graph two (VDD and P), so each row could be one strip. No layout narrower than 16 sites was drawn.
 
 etal_fai_1
 ----------
@@ -165,7 +180,7 @@ The full adder implements AEG-FA-II Design 1 of "Energy-efficient GDI full adder
    S  = A xor B xor not CI_N
    CO = majority(A, B, not CI_N)
 
-The circuit is that of etal_fa_1 without the CI inverter, and both outputs are again restored by inverters. P = A xor B, its inverse PN and AN are formed as in etal_fa_1. The carry select takes CI_N directly, CON = P ? CI_N : AN, so the output inverter gives CO = P ? not CI_N : A.
+Both outputs are restored by inverters. An inverter makes AN from A. P = A xor B is formed by a transmission gate and a powered inverter, as in etal_fa_1, and an inverter makes PN from P. The carry select takes CI_N directly, CON = P ? CI_N : AN, so the output inverter gives CO = P ? not CI_N : A.
 
 The sum block forms T = P xor CI_N. Its transmission gate passes CI_N while P is low (NMOS gate PN, PMOS gate P). Its powered inverter has CI_N on both gates, its PMOS source on P and its NMOS source on PN, so it drives the inverse of CI_N at full swing while P is high. The output inverter gives S = P xnor CI_N.
 
@@ -250,13 +265,13 @@ The carry select and the sum block share the CI_N node, so they form one strip o
    over         3.465   GatPoly   A 1.025 to 3.02, P 3.415 to 6.565
    ===========  ======  ========  ==========================================================
 
-The left half is etal_fa_1's. CON runs on the bottom track under the XOR and in poly under the A inverter to XN11's gate. AN reaches XN2's gate from the A inverter on the nmos join and from the XOR's AN node on the under track, through the AN column at 3.165 µm. A runs over the PMOS row to XP1, XP2 and a contact on XP3's A node. P leaves the XOR's node on the high bar and rises in poly at 3.415 µm to the over track, which a contact at 6.025 µm also joins to XP6's P node.
+CON runs on the bottom track under the XOR and in poly under the A inverter to XN11's gate. AN reaches XN2's gate from the A inverter on the nmos join and from the XOR's AN node on the under track, through the AN column at 3.165 µm. A runs over the PMOS row to XP1, XP2 and a contact on XP3's A node. P leaves the XOR's node on the high bar and rises in poly at 3.415 µm to the over track, which a contact at 6.025 µm also joins to XP6's P node.
 
 PN leaves the under track at 6.025 µm in a poly column that passes between the NMOS diffusions of the third and fourth strip. It meets the PN nodes of XN6 and XN4 at a contact on the bottom track and that of XP4 at a contact on the pmos join. T joins its NMOS node on the nmos join and its PMOS node on the pmos join and the high bar at a contact beside the output gate at 6.96 µm. Between the two arms of T, CI_N reaches from its node column at 4.72 µm to a contact on its own gate column. It cannot leave its node in poly, because a poly contact between two gate columns of the third strip, 0.51 µm apart, would come within 0.04 µm of the poly beside it. The PN column must pass the arms of T in poly, which sets the gap before the P inverter at 1.08 µm instead of the 1.02 µm that separate diffusions need.
 
 Every pin is a Metal1 plate on which a Via1 fits: CO 0.13 to 0.95 µm at 1.45 to 2.05 µm, B 1.59 to 2.06 µm at 1.64 to 2.51 µm, A 2.285 to 3.265 µm on the top track, CI_N 4.52 to 5.51 µm at 1.64 to 2.14 µm, and S 7.13 to 7.59 µm at 2.32 to 2.70 µm, above the T contact. The template deck finds a Via1 on a Metal2 track for A, CI_N and CO in 14 of 14 placements and for B and S in 8.
 
-The cell is 16 sites wide (7.68 µm), two under the target of 18. Against etal_fa_1, the CI inverter and the gap after it are gone, and the carry select and sum block share one strip. The gap after the A inverter is 1.09 µm (1.23 µm in etal_fa_1), the gap after the XOR 1.33 µm (1.49 µm), and the outer gates are 0.515 µm and 0.535 µm from the cell edges. The NMOS graph has four nets of odd degree and the PMOS graph six, so with aligned rows the PMOS row needs at least three strips, against four here. A search over column orders, with every device free to be mirrored, found 72 orders with three strips in each row (up to reading direction). In the four that keep both output inverters at the cell ends, T or CON would have to cross the XOR or the whole select strip to reach its inverter. None of them was drawn, and no 15-site layout was found.
+The cell is 16 sites wide (7.68 µm), two under the target of 18. The carry select and the sum block share one strip. The gap after the A inverter is 1.09 µm, the gap after the XOR 1.33 µm, and the outer gates are 0.515 µm and 0.535 µm from the cell edges. The NMOS graph has four nets of odd degree and the PMOS graph six, so with aligned rows the PMOS row needs at least three strips, against four here. A search over column orders, with every device free to be mirrored, found 72 orders with three strips in each row (up to reading direction). In the four that keep both output inverters at the cell ends, T or CON would have to cross the XOR or the whole select strip to reach its inverter. None of them was drawn, and no 15-site layout was found.
 
 etal_fam_1
 ----------
@@ -475,73 +490,64 @@ The levels were simulated on the schematic netlists in ngspice, with no layout p
    slow_1p08V_125C  mos_ss  1.08 V  125 °C
    ===============  ======  ======  ===========
 
-Each cell is stepped through every input vector in binary order with 100 ps input edges, and every output is loaded with 300 fF, the largest load of the Liberty tables. Each vector is held for 10 ns and the outputs are sampled 10 ps before the next edge. The hold is 1.9 times the slowest settling to within 1 % of vdd seen over every vector of the four library cells (5.25 ns, etal_fam_1 at the slow corner). The expected value of each output is computed from the function in the cell's toml. An output passes when every high is within 10 % of vdd from vdd and every low within 10 % of vdd from 0.
+Each cell is stepped through every input vector in binary order with 100 ps input edges, and every output is loaded with 300 fF, the largest load of the Liberty tables. Each vector is held for 50 ns and the outputs are sampled 10 ps before the next edge. The hold is 2.0 times the slowest settling to within 1 % of vdd seen over every vector of the four library cells (25.1 ns, etal_fa_1 at the slow corner, where S is passed from P through two PMOS in series). The other three cells settle within 5.3 ns. The expected value of each output is computed from the function in the cell's toml. An output passes when every high is within 10 % of vdd from vdd and every low within 10 % of vdd from 0.
 
-.. table:: Output levels, from ``$PYTHON_EXE benches/levels.py`` run on 2026-12-21 after the dense redraw
+.. table:: Output levels, from ``$PYTHON_EXE benches/levels.py`` run on 2026-12-21 with the 18-device etal_fa_1
 
    ===========  ===============  ======  ================  ================  ====
    cell         corner           output  lowest high (mV)  highest low (mV)  pass
    ===========  ===============  ======  ================  ================  ====
    etal_mux2_1  typ_1p20V_25C    X       1200.000          0.000             yes
-   etal_mux2_1  slow_1p08V_125C  X       1079.985          0.001             yes
+   etal_mux2_1  slow_1p08V_125C  X       1080.000          0.001             yes
    etal_fa_1    typ_1p20V_25C    CO      1200.000          0.000             yes
-   etal_fa_1    typ_1p20V_25C    S       1200.000          0.000             yes
-   etal_fa_1    slow_1p08V_125C  CO      1079.985          0.001             yes
-   etal_fa_1    slow_1p08V_125C  S       1079.984          0.001             yes
+   etal_fa_1    typ_1p20V_25C    S       1199.999          0.000             yes
+   etal_fa_1    slow_1p08V_125C  CO      1079.999          0.001             yes
+   etal_fa_1    slow_1p08V_125C  S       1079.979          0.003             yes
    etal_fai_1   typ_1p20V_25C    CO      1200.000          0.000             yes
    etal_fai_1   typ_1p20V_25C    S       1200.000          0.000             yes
-   etal_fai_1   slow_1p08V_125C  CO      1079.983          0.001             yes
-   etal_fai_1   slow_1p08V_125C  S       1079.985          0.001             yes
+   etal_fai_1   slow_1p08V_125C  CO      1080.000          0.001             yes
+   etal_fai_1   slow_1p08V_125C  S       1080.000          0.001             yes
    etal_fam_1   typ_1p20V_25C    CO      1200.000          0.000             yes
    etal_fam_1   typ_1p20V_25C    S       1200.000          0.000             yes
-   etal_fam_1   slow_1p08V_125C  CO      1079.984          0.001             yes
-   etal_fam_1   slow_1p08V_125C  S       1079.979          0.001             yes
+   etal_fam_1   slow_1p08V_125C  CO      1080.000          0.001             yes
+   etal_fam_1   slow_1p08V_125C  S       1080.000          0.001             yes
    ===========  ===============  ======  ================  ================  ====
 
-Every sampled level is within 21 µV of its rail at both corners.
+The same run prints case_fa12's levels as reported, because its metadata lists both outputs under reduced_swing, the outputs that the level and swing benches report and do not judge. Its levels on the extracted netlist are given above. etal_fa_1's outputs are marked as not restored for the restoration deck and are judged here like every other library output.
+
+Every sampled level of the library cells is within 21 µV of its rail at both corners.
 
 Swing on extracted netlists
 ---------------------------
 
 ``$PYTHON_EXE benches/swing.py`` simulates each cell's netlist with its wiring capacitance, as ``signoff extract`` writes it for a row cell (build/extracted/NAME.spice), at typ_1p20V_25C and slow_1p08V_125C. The inputs step through a sequence in which every input vector follows every other one exactly once (an Euler circuit of the complete directed graph of the vectors, 57 vectors for three inputs), each held for 6 ns, signoff's step for a cell without Liberty, with 100 ps edges. Every output is sampled 10 ps before the next edge. CO drives the carry input of a second copy of the cell whose other inputs follow the same sources, as in a ripple chain, and every other output drives 5 fF.
 
-For each output and corner the bench prints the lowest level where a 1 is expected and the highest where a 0 is, each with the transition that left it, and then the envelope over both corners. An output that the metadata marks as restored passes when every 1 is within 10 % of vdd of VDD and every 0 within 10 % of vdd of VSS, the margin of signoff's logic check. The other outputs are reported, never judged. The bench exits 0, 1 when a restored output misses its rails, and 2 when a netlist or metadata file is missing or ngspice fails. ``make`` runs it on every cell in every CI run.
+For each output and corner the bench prints the lowest level where a 1 is expected and the highest where a 0 is, each with the transition that left it, and then the envelope over both corners. An output passes when every 1 is within 10 % of vdd of VDD and every 0 within 10 % of vdd of VSS, the margin of signoff's logic check. The outputs that the metadata lists under reduced_swing are reported, never judged. The bench exits 0, 1 when a judged output misses its rails, and 2 when a netlist or metadata file is missing or ngspice fails. ``make`` runs it on every cell in every CI run.
 
-Every restored output of etal_mux2_1, etal_fa_1 and etal_fam_1 reaches its rails within 0.1 mV at both corners on the extracted netlists (``$PYTHON_EXE benches/swing.py`` on 2026-12-21).
+Every output of the four library cells reaches its rails within 0.1 mV at both corners on the extracted netlists (``$PYTHON_EXE benches/swing.py``, run by ``make views`` on 2026-12-21 with the 18-device etal_fa_1).
 
 Carry ripple
 ------------
 
-When a full adder passes CI to CO through a channel, the carry chain of a ripple adder becomes a single RC ladder driven from the chain input. Its delay then grows faster than the sum of single-cell arcs, each of which was measured with a lumped load. This was simulated at typ_1p20V_25C for etal_fa_1 and for peg_fa18 (tests/cases/peg_fa18.spice), an 18-device reconstruction of PEG-FA Design 1 made from the equations and text of the paper, whose figure is missing from our copy. In peg_fa18, P = A xor B and PN = A xnor B are built in parallel, each from a transmission gate and a powered inverter. S = P xor CI is built from another such pair, and CO = P ? CI : A is selected by two transmission gates. All its devices have the internal sizes of etal_fa_1.
+When a full adder passes CI to CO through a channel, the carry chain of a ripple adder becomes a single RC ladder driven from the chain input. Its delay then grows faster than the sum of single-cell arcs, each of which was measured with a lumped load. etal_fa_1 passes its carry through one transmission gate per bit. The chain was simulated at typ_1p20V_25C for etal_fa_1, for peg_fa18 (tests/cases/peg_fa18.spice, the same circuit with 0.50 µm NMOS and 0.75 µm PMOS devices) and for etal_fam_1, whose carry is driven by an inverter in every bit.
 
-Eight cells are chained with every bit propagating (A = 1, B = 0). CI of bit 0 is stepped with a 100 ps ramp, CO of bit 7 is loaded with 10 fF and the S outputs are open. The chain delay runs from CI of bit 0 to CO of bit 7 at 50 % of vdd. The CI capacitance is the charge drawn by the CI pin of a lone cell with open outputs over one edge, divided by vdd.
+Eight cells are chained with every bit propagating (A = 1, B = 0). CI of bit 0 is stepped with a 100 ps ramp, CO of bit 7 is loaded with 10 fF and the S outputs are open. Each edge is held for 10 ns, after which the slowest chain end (etal_fa_1, rising) is within 0.1 mV of its rail. The chain delay runs from CI of bit 0 to CO of bit 7 at 50 % of vdd. The CI capacitance is the charge drawn by the CI pin of a lone cell with open outputs over one edge, divided by vdd.
 
 For the single-cell arcs, one lone cell per bit and edge is driven by an ideal ramp with the 20-80 % slew seen at CI of the same bit in the chain. It is loaded with one CI capacitance, or with 10 fF for bit 7 as in the chain. The ratio is the chain delay divided by the sum of the eight single-cell delays. The last column gives the range of the chain delay divided by eight times one cell's delay, over bits 0 to 6.
 
 .. table:: Carry ripple, 8 bits, typ_1p20V_25C, from ``$PYTHON_EXE benches/ripple.py`` run on 2026-12-21
 
-   =========  ====  =============  ==============  ====================  =====  ============
-   cell       edge  CI cap (fF)    chain (ps)      sum of cells (ps)     ratio  8 x one cell
-   =========  ====  =============  ==============  ====================  =====  ============
-   peg_fa18   rise  7.27           1263.5          882.7                 1.43   1.21 to 3.41
-   peg_fa18   fall  7.27           1046.7          851.6                 1.23   1.01 to 2.62
-   etal_fa_1  rise  8.12           959.2           975.4                 0.98   0.93 to 1.00
-   etal_fa_1  fall  8.11           1343.3          1370.1                0.98   0.96 to 0.99
-   =========  ====  =============  ==============  ====================  =====  ============
+   ==========  ====  =============  ==============  ====================  =====  ============
+   cell        edge  CI cap (fF)    chain (ps)      sum of cells (ps)     ratio  8 x one cell
+   ==========  ====  =============  ==============  ====================  =====  ============
+   etal_fa_1   rise  5.01           1547.0          977.8                 1.58   1.42 to 4.19
+   etal_fa_1   fall  5.01           1035.2          890.9                 1.16   0.95 to 2.59
+   peg_fa18    rise  7.27           1263.5          882.7                 1.43   1.21 to 3.41
+   peg_fa18    fall  7.27           1047.4          851.7                 1.23   1.01 to 2.62
+   etal_fam_1  rise  4.31           997.5           989.9                 1.01   0.97 to 1.04
+   etal_fam_1  fall  4.27           1559.0          1587.9                0.98   0.99 to 1.00
+   ==========  ====  =============  ==============  ====================  =====  ============
 
-In etal_fa_1 the CI slew is the same in bits 1 to 7 (41 ps rising, 50 ps falling) and the single-cell delay is 120 ps rising and 170 ps falling in each of them. The arcs add up to the chain delay within 2 %.
+In etal_fa_1 the CI slew grows from 60 ps at bit 0 to 1976 ps (rising) and 868 ps (falling) at bit 7, and the single-cell delay grows with it from 46 ps at bit 0 to 136 ps at bit 6 (rising). Even with each bit given its own in-chain slew, the chain delay is 1.58 times (rising) and 1.16 times (falling) the sum of its arcs. With one cell's delay taken eight times the ratio depends on the slew chosen and reaches 4.19 only with the 60 ps slew of the chain input. A timing flow that propagates slews through single-cell tables starts from the 60 ps input slew and sees none of the slew growth caused by the downstream ladder. Because the single-cell delay rises with slew, its ratio can be expected between 1.58 and 4.19 when rising. This range is inferred and was not simulated.
 
-.. table:: Carry delay of the 8-bit etal_fa_1 chain before and after the dense redraw, typ_1p20V_25C
-
-   ======  ====================================  ===================================
-   edge    0.50 and 0.75 µm devices, 2026-12-20  0.42 µm devices, 2026-12-21
-   ======  ====================================  ===================================
-   rise    1040.6 ps (ratio 1.00)                959.2 ps (ratio 0.98)
-   fall    1108.9 ps (ratio 0.98)                1343.3 ps (ratio 0.98)
-   ======  ====================================  ===================================
-
-The narrower devices load CI with 8.1 fF instead of 10.1 fF, which speeds the rising carry by 8 %. The falling carry is 21 % slower. CON then rises through the PMOS of the CI inverter and of the carry transmission gates, which are now 0.42 µm wide instead of 0.75 µm, and that is the likely cause. It was not simulated apart.
-
-In peg_fa18 the CI slew grows from 60 ps at bit 0 to 1490 ps (rising) and 949 ps (falling) at bit 7, and the single-cell delay grows with it from 46 ps at bit 0 to 131 ps at bit 6 (rising). Even with each bit given its own in-chain slew, the chain delay is 1.43 times (rising) and 1.23 times (falling) the sum of its arcs. With one cell's delay taken eight times the ratio depends on the slew chosen and reaches 3.41 only with the 60 ps slew of the chain input. The factor of 4.5 of the Elmore estimate (36RC against 8RC) is not reached. A timing flow that propagates slews through single-cell tables starts from the 60 ps input slew and sees none of the slew growth caused by the downstream ladder. Because the single-cell delay rises with slew, its ratio can be expected between 1.43 and 3.41 when rising. This range is inferred and was not simulated.
-
-The chain of etal_fa_1 is the faster of the two when rising (959 ps against 1264 ps) and 28 % slower when falling (1343 ps against 1047 ps).
+The wider devices of peg_fa18 make its rising chain 18 % faster than that of etal_fa_1 (1264 ps against 1547 ps), while its falling chains are within 1 %. In etal_fam_1 the CI slew is the same in bits 1 to 7 (38 ps rising, 57 ps falling) and the arcs add up to the chain delay within 2 %.

@@ -150,10 +150,10 @@ The two orientations are R0 and MY. A row flipped in y (MX, FS in DEF) leaves ev
    cell         pin   placements  offsets R0 / MY
    ===========  ====  ==========  ================
    etal_fa_1    A     14 of 14    all / all
-   etal_fa_1    B     12 of 14    0-5 / 0-2 4-6
+   etal_fa_1    B     14 of 14    all / all
    etal_fa_1    CI    14 of 14    all / all
-   etal_fa_1    CO    14 of 14    all / all
-   etal_fa_1    S     14 of 14    all / all
+   etal_fa_1    CO    8 of 14     2-5 / 0-3
+   etal_fa_1    S     8 of 14     2-5 / 0-3
    etal_fai_1   A     14 of 14    all / all
    etal_fai_1   B     8 of 14     3-6 / 0-2 6
    etal_fai_1   CI_N  14 of 14    all / all
@@ -170,7 +170,7 @@ The two orientations are R0 and MY. A row flipped in y (MX, FS in DEF) leaves ev
    etal_mux2_1  X     14 of 14    all / all
    ===========  ====  ==========  ================
 
-Every etal signal pin serves at least 4 of the 14 placements, and the median of the 19 etal signal pins is 14, against 6 for the kit's signal pins (2026-12-21, with etal_fai_1). The lowest is etal_mux2_1 A0, a 0.33 um wide plate between the SN and M columns.
+Every etal signal pin serves at least 4 of the 14 placements, and the median of the 19 etal signal pins is 14, against 6 for the kit's signal pins (2026-12-21, with the 18-device etal_fa_1). The lowest is etal_mux2_1 A0, a 0.33 um wide plate between the SN and M columns.
 
 .. table:: Kit cells, ``python -m etal.decks template $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds --library --access``
 
@@ -374,7 +374,7 @@ Each figure spans six runs of one process on an 8-core AMD EPYC machine that oth
 Restoration deck
 ----------------
 
-``python -m etal.decks restoration FILE`` judges that every output pin of every row cell in a GDS is driven by a complementary stage, the rule of finding R14 in the design review. The output pins are those of cells/NAME/NAME.toml or, in library mode, of the kit LEF, and inout pins are not judged. The deck reads the devices and nets from etal/extract.py, or from a SPICE netlist with ``--netlist``, and writes its report database to build/decks/restoration/STEM.lyrdb by default.
+``python -m etal.decks restoration FILE`` judges that every output pin of every row cell in a GDS is driven by a complementary stage, the rule of finding R14 in the design review, unless the cell's metadata marks the output as not restored. The output pins are those of cells/NAME/NAME.toml or, in library mode, of the kit LEF, and inout pins are not judged. The deck reads the devices and nets from etal/extract.py, or from a SPICE netlist with ``--netlist``, and writes its report database to build/decks/restoration/STEM.lyrdb by default.
 
 The channel graph has a node for each net and an edge from source to drain for each MOS. Gates play no part, and a device whose source and drain are one net (a MOS capacitor) is left out because it joins nothing. For each output the graph is cut at VDD, VSS and the output's own net, and every connected part that holds a device with a terminal on the output is judged.
 
@@ -391,8 +391,13 @@ The channel graph has a node for each net and an edge from source to drain for e
    * - restore.rail
      - At least one part touches VDD and at least one touches VSS. Each rail that no part reaches is one finding.
      - the output's lowest-left label
+   * - restore.stale
+     - An output that the metadata marks as not restored fails restore.channel or restore.rail.
+     - the output's lowest-left label
 
 Inverters, NAND and NOR stacks, AOI and OAI stages and three-state stages pass, because each of their parts is of one kind on one rail. An output on a transmission gate or a GDI pass stage fails, and so does an inverter whose output reaches a second stage's output through one device, or a full adder whose S and CO share a part through CI. A tie cell drives its output from one rail only and fails restore.rail.
+
+A cell may drive an output through a channel by design. Its metadata then marks the output as not restored, with ``OUTPUT = false`` in a ``[restored]`` table, and an output that the table does not name is restored. The deck judges a marked output by the same two rules and prints each failing part or rail as a line marked as not restored, which neither fails the deck nor enters the report database. A marked output that passes both rules gives restore.stale. etal_fa_1, whose S and CO are driven through transmission gates from its inputs, and the test case case_fa12 have both outputs marked. The kit's cells have no metadata, so in library mode every output is judged as restored.
 
 .. table:: Options
 
@@ -414,7 +419,13 @@ The netlist can be the one that ``signoff extract`` writes (build/extracted/NAME
 Output
 ~~~~~~
 
-Each finding is one line, followed by one summary line::
+Each part or rail of a marked output is one line, in the same order as the findings, and is followed by the findings, one line each, and one summary line. On etal_fa_1 the deck prints (each list of 18 devices cut short here)::
+
+   etal_fa_1 (marked as not restored) restore.channel at (5.670, 1.720) um: part on VDD and VSS, NMOS and PMOS, pins A, B, CI, S, through nets A, B, CI, S and 3 unlabelled nets with sg13_lv_nmos at (0.515, 0.950), ...
+   etal_fa_1 (marked as not restored) restore.channel at (7.335, 1.720) um: part on VDD and VSS, NMOS and PMOS, pins A, B, CI, CO, through nets A, B, CI, CO and 3 unlabelled nets with sg13_lv_nmos at (0.515, 0.950), ...
+   restoration: 1 cells judged, 2 outputs, 2 marked as not restored, 0 findings in 0 cells
+
+and on the broken copy of etal_mux2_1::
 
    etal_mux2_1 restore.channel at (3.700, 2.085) um: measured part on no rail, NMOS and PMOS, pin A0, through net A0 with sg13_lv_nmos at (1.650, 0.950), sg13_lv_pmos at (1.650, 2.830) um, expected part on one rail, PMOS only on VDD or NMOS only on VSS, no pin
    etal_mux2_1 restore.rail at (3.700, 2.085) um: measured no part on VDD, expected a part on VDD
@@ -435,7 +446,9 @@ A restore.channel finding gives the rails that the part touches, its kinds of de
          netlist), an output that has no label in the layout that places a netlist's findings, a
          netlist that is missing or can't be read or lacks the subcircuit, any element of a
          netlist other than a kit MOS or a capacitor (a resistor, a diode, an M card of another
-         model, a call to a subcircuit that the file does not define), or any other exception
+         model, a call to a subcircuit that the file does not define), a [restored] entry that is
+         not a table, names a pin that is not an output or holds a value other than true or false,
+         or any other exception
    ====  ========================================================================================
 
 Broken copy and test cases
@@ -454,7 +467,7 @@ tests/cases/restoration/make_copies.py writes build/restoration/unrestored/etal_
      - etal_mux2_1 without its output stage, M joined to X
      - ``etal_mux2_1 restore.channel at (3.700, 2.085) um: measured part on no rail, NMOS and PMOS, pin A0, through net A0 with sg13_lv_nmos at (1.650, 0.950), sg13_lv_pmos at (1.650, 2.830) um, expected part on one rail, PMOS only on VDD or NMOS only on VSS, no pin``, the same for A1, and restore.rail for VDD and for VSS
 
-tests/test_restoration.py holds the deck to the cases below and asserts each whole line. Every etal cell passes, from its layout, from signoff's netlist placed by its layout, and from its schematic alone. The netlist cases are in tests/cases/restoration/stage/, each a subcircuit ``stage`` with inputs A and B and output Y.
+tests/test_restoration.py holds the deck to the cases below and asserts each whole line. Every etal cell passes, from its layout, from signoff's netlist placed by its layout, and from its schematic alone, etal_fa_1 with S and CO listed as marked. With its metadata's [restored] table taken away, etal_fa_1 fails restore.channel on both outputs. The netlist cases are in tests/cases/restoration/stage/, each a subcircuit ``stage`` with inputs A and B and output Y.
 
 .. table:: Test cases
 
@@ -463,8 +476,9 @@ tests/test_restoration.py holds the deck to the cases below and asserts each who
    ======================================  ===================================================================
    tests/cases/peg_fa18.spice              S and CO fail restore.channel, sharing one part through CI that
                                            holds all 18 devices, both rails and the pins A, B and CI
-   case_fa12 (cells/case_fa12/)            fails on S and CO, and the test skips while its schematic is not
-                                           drawn
+   case_fa12 (cells/case_fa12/)            passes with S and CO listed as marked, and fails on both with the
+                                           metadata of tests/cases/restoration/case_fa12/, which has no
+                                           [restored] table
    sg13g2_a21oi_1, xor2_1, ebufn_2         pass, from the kit's GDS and from its CDL
    inverter, nand2, hierarchy              pass
    gate_capacitor                          passes, a MOS with source and drain on Y being left out
@@ -474,7 +488,14 @@ tests/test_restoration.py holds the deck to the cases below and asserts each who
    tgate                                   a transmission gate from A: restore.channel and both restore.rail
    nmos_pullup, mixed_pullup               an NMOS alone on VDD, one NMOS among the PMOS: restore.channel
    both_rails, pin_inside, open_pullup     a PMOS part on both rails, on VDD holding pin B, on no rail
+   tgate, Y marked                         passes, with restore.channel and both restore.rail listed as marked
+   tgate, Y marked as restored             restore.channel and both restore.rail
+   inverter, Y marked                      restore.stale
+   A0 and X of the broken copy, one of     the findings of the other output, with those of the marked one
+   them marked, each way round             listed
    nokit_model, mos_element, resistor      exit 2
+   [restored] Y = "no", A = false, Z =     exit 2
+   false, or restored = "no"
    ======================================  ===================================================================
 
 A connection is made by overlap or a shared edge and is broken by a gap of one grid step. The Metal1 strap from the output stage's shared source to VDD (or to VSS) is redrawn touching the rail, which is clean, or 5 nm short of it, which gives restore.rail for that rail and restore.channel for the part that now runs through the inner stage to the other rail. Where the deck picks a place, two X labels are drawn in both orders and the findings stay at the lowest-left one, two outputs are listed in both orders and their findings follow the places of their labels, and the lines of a netlist with two failing parts are given in both orders.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed in two rounds. The first round gave findings R1 to R11, the second round gave case S1. A review of the release 0.2 work gave findings R12 to R16. Each row names the failing case, its severity, what the project does about it and the test or run that covers it. A row whose test comes with a later part of release 0.1 or with a later release names that part, and the part stands in signoff/pending until it is built.
+The plan was reviewed in two rounds. The first round gave findings R1 to R11, the second round gave case S1. A review of the release 0.2 work gave findings R12 to R16, and a check of etal_fa_1 against the requirements gave R17. Each row names the failing case, its severity, what the project does about it and the test or run that covers it. A row whose test comes with a later part of release 0.1 or with a later release names that part, and the part stands in signoff/pending until it is built.
 
 .. list-table::
    :header-rows: 1
@@ -60,7 +60,7 @@ The plan was reviewed in two rounds. The first round gave findings R1 to R11, th
    * - R10
      - A modified-GDI pass device with its bulk on a rail loses a threshold, so an output driven through it misses 80 % of vdd at the slow corner.
      - medium
-     - Every library output is the drain of a complementary inverter. The three cells reach full swing on their schematics at both corners.
+     - Every output of etal_mux2_1, etal_fai_1 and etal_fam_1 is the drain of a complementary inverter. etal_fa_1 passes each level through a device that keeps it, a transmission gate or the PMOS (from P) and NMOS (from PN) of a powered inverter. The four cells reach full swing on their schematics at both corners.
      - doc/circuits.rst, output levels from benches/levels.py; tests/test_levels.py runs the bench on every cell at both corners. signoff's logic and arcs checks pass on every cell at both corners in every CI run.
    * - R11
      - Tap contacts of flipped rows sharing a rail overlap off the kit's grid and break CntB.a1, CntB.b and CntB.b2; pSD must reach 0.30 um past a PMOS gate.
@@ -70,8 +70,8 @@ The plan was reviewed in two rounds. The first round gave findings R1 to R11, th
    * - S1
      - A cell that passes CI to CO through a transmission gate turns a ripple-carry chain into one RC ladder, so per-cell arcs from an ideal ramp make block timing optimistic, and the release 0.2 restoration deck would reject the cell.
      - high
-     - etal_fa_1 keeps the equations of PEG-FA Design 1 but drives S and CO from inverters (22 devices, not 18). The case held: in an 8-bit chain the 18-device reconstruction's carry delay is 1.43 times (rising) and 1.23 times (falling) the sum of its arcs, etal_fa_1's is 0.98 times both ways after the dense redraw.
-     - doc/circuits.rst, carry ripple, from benches/ripple.py; tests/test_ripple.py holds etal_fa_1's ratio between 0.9 and 1.1 and the reconstruction's at 1.15 or more. tests/test_restoration.py: the restoration deck passes every etal cell and fails peg_fa18 on S and CO, which share one part through CI.
+     - The case holds, and release 0.1 asks for the 18-device cell all the same (R17). etal_fa_1 passes CI to CO through a transmission gate, and in an 8-bit chain its carry delay is 1.58 times (rising) and 1.16 times (falling) the sum of its arcs, against 1.01 and 0.98 for etal_fam_1. doc/circuits.rst says so, and the restoration deck lists etal_fa_1's outputs as marked as not restored.
+     - doc/circuits.rst, carry ripple, from benches/ripple.py; tests/test_ripple.py holds etal_fam_1's ratio between 0.9 and 1.1 and those of etal_fa_1 and peg_fa18 at 1.15 or more. tests/test_restoration.py: the restoration deck lists S and CO of etal_fa_1 as marked, fails them when the mark is taken away, and fails peg_fa18 on S and CO, which share one part through CI.
    * - R12
      - Characterisation of the two release 0.1 cells takes 31.6 core-minutes, most of it after the outputs have settled, so a 2-core CI run passes 60 minutes after the fourth new cell.
      - high
@@ -86,14 +86,19 @@ The plan was reviewed in two rounds. The first round gave findings R1 to R11, th
      - A restoration rule on the output's whole channel-connected component passes an inverter whose output reaches another inverter's output through one NMOS and flags both outputs of peg_fa18.
      - medium
      - The restoration deck cuts the channel graph at the rails and at the output, and every part that touches the output must touch exactly one rail with devices of that rail's type only and no pin, and each rail must be reached.
-     - tests/test_restoration.py: every etal cell passes, case_fa12 and peg_fa18 fail as the rule says, sg13g2_a21oi_1, sg13g2_xor2_1 and sg13g2_ebufn_2 pass, the PMOS path and the NMOS path cut, the inverter reaching another inverter's output through one NMOS, a transmission gate, a missing file and an unknown device that exit 2. The [[fault]] unrestored (etal_mux2_1 without its output stage) in every CI run. ``make`` runs the deck on every row cell.
+     - tests/test_restoration.py: every etal cell passes, etal_fa_1 and case_fa12 with both outputs listed as marked, both fail as the rule says without the mark, peg_fa18 fails, a marked output that passes gives restore.stale, sg13g2_a21oi_1, sg13g2_xor2_1 and sg13g2_ebufn_2 pass, the PMOS path and the NMOS path cut, the inverter reaching another inverter's output through one NMOS, a transmission gate, a missing file and an unknown device that exit 2. The [[fault]] unrestored (etal_mux2_1 without its output stage) in every CI run. ``make`` runs the deck on every row cell.
    * - R15
      - A target of 8 sites for a redrawn etal_mux2_1 lies below the floor that the kit's contact and active rules give its topology.
      - medium
-     - The redraw targets 9 sites for etal_mux2_1 and 18 for etal_fa_1. etal_mux2_1 was redrawn in 9 sites, its floor. etal_fa_1 was redrawn in 19 sites, one over its target, and the miss stands in signoff/pending with its reason.
+     - The redraw targets 9 sites for etal_mux2_1 and 18 for etal_fa_1. etal_mux2_1 was redrawn in 9 sites, its floor. etal_fa_1 was redrawn in 19 sites, one over its target, and then as the 18-device cell of R17 in 16 sites.
      - The widths table of doc/circuits.rst, before and after, from the recipes of 2026-12-20 and 2026-12-21; tests/test_layout.py builds every recipe and compares its devices with the layout's.
    * - R16
      - The ``says`` lines of the faults bulk_signal, undeclared and stale name places in today's layout, and a label moved a fixed distance lands elsewhere in a redrawn cell.
      - low
      - The three ``says`` lines were rewritten from the redrawn etal_mux2_1 (bulk_signal now puts the select inverter's PMOS on a well of its own tied to S, because the output PMOS shares its rail node with the buffer). The copy label_shared places A1's label at the centre of the bounding box of A0's pin shape, read from the layout, and is the [[fault]] label_shared of the template deck's pin.shared rule.
      - signoff's faults check in the CI run of doc/budget.rst; tests/test_bulk.py, tests/test_diffusion.py and tests/test_template.py assert the same lines.
+   * - R17
+     - etal_fa_1 held 22 devices where release 0.1 names the 18-device PEG-FA Design 1, and no pending row said so.
+     - low
+     - Redrawn as the 18-device cell in 16 sites, its outputs marked as not restored.
+     - tests/test_cells.py counts the extracted devices.

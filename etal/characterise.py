@@ -65,7 +65,7 @@ FLOOR_MARGIN = 2
 FLOOR_LEAST = 0.1e-9
 
 # the probe runs long enough for any output resistance up to PROBE_OHMS
-PROBE_OHMS = 12e3
+PROBE_OHMS = 40e3
 PROBE_FLOOR = 2e-9
 PROBE_TAUS = 5
 PROBE_POINTS = ((SLEWS[0], LOADS[0]), (SLEWS[0], LOADS[-1]))
@@ -534,19 +534,15 @@ def simulate(cell, run, corner, settling, folder, least_step=MAX_STEP):
 # probe
 
 def probe_steps(cell, corner):
-    """Every switching run at the fastest edge into the lightest load, for the floor, and the first run that
-    moves each output each way into the heaviest load, for the resistance."""
+    """Every switching run at the fastest edge, into the lightest load for the floor and into the heaviest for the
+    resistance. Arcs of one output can differ in drive, as where an output is passed from an inner node or from
+    an input, so every run is probed."""
     switching = [run for run in runs(cell, corner) if run.switching]
-    light, heavy = PROBE_POINTS
-    steps = [(run, *light, PROBE.stop(*light)) for run in switching]
     for output in cell.outputs:
         for level in (1, 0):
-            run = next((run for run in switching if (output, level) in run.switching), None)
-            if run is None:
+            if not any((output, level) in run.switching for run in switching):
                 raise CharacteriseError(f"cell {cell.name} corner {corner.name}: no arc {'raises' if level else 'lowers'} {output}")
-            if (run, *heavy, PROBE.stop(*heavy)) not in steps:
-                steps.append((run, *heavy, PROBE.stop(*heavy)))
-    return steps
+    return [(run, *point, PROBE.stop(*point)) for point in PROBE_POINTS for run in switching]
 
 
 def settling_from(measures):

@@ -52,10 +52,37 @@ def extracted_devices(name):
     return found
 
 
-# release 0.1 names the 18-transistor PEG-FA Design 1; counted on signoff's extraction of the drawn cell. a missing
-# or garbled extraction raises, which the expected failure does not accept
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="etal_fa_1 restores both outputs with inverters: 22 devices against 18")
+# release 0.1 names the 18-transistor PEG-FA Design 1; counted on signoff's extraction of the drawn cell
 def test_full_adder_has_the_18_devices_of_peg_fa_design_1():
     devices = extracted_devices("etal_fa_1")
     assert Counter(devices) == {"nmos": 9, "pmos": 9}, Counter(devices)
+
+
+def test_missing_extraction_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(kit, "BUILD", tmp_path)
+    with pytest.raises(FileNotFoundError):
+        extracted_devices("etal_fa_1")
+
+
+def test_garbled_extraction_fails(monkeypatch, tmp_path):
+    (tmp_path / "extracted").mkdir()
+    (tmp_path / "extracted/etal_fa_1.spice").write_text(".subckt etal_fa_1 A\nX0 a b c d nokit_nmos w=1u\n.ends\n")
+    monkeypatch.setattr(kit, "BUILD", tmp_path)
+    with pytest.raises(ValueError, match="unparsed element"):
+        extracted_devices("etal_fa_1")
+
+
+# one device short of the requirement, and one over
+@pytest.mark.parametrize("drop, extra", [(1, 0), (0, 1)])
+def test_device_count_off_by_one_fails(monkeypatch, tmp_path, drop, extra):
+    lines = (kit.BUILD / "extracted/etal_fa_1.spice").read_text().splitlines()
+    devices = [index for index, line in enumerate(lines) if line.startswith("X")]
+    if drop:
+        del lines[devices[0]]
+    if extra:
+        lines.insert(devices[0], lines[devices[0]].replace("X", "X99", 1))
+    (tmp_path / "extracted").mkdir()
+    (tmp_path / "extracted/etal_fa_1.spice").write_text("\n".join(lines) + "\n")
+    monkeypatch.setattr(kit, "BUILD", tmp_path)
+    with pytest.raises(AssertionError):
+        test_full_adder_has_the_18_devices_of_peg_fa_design_1()

@@ -54,7 +54,7 @@ def test_ngspice_error_names_cell_corner_vector():
 
 
 def test_timestep_error_names_vector_from_time():
-    log = GOOD_LOG + "doAnalyses: TRAN:  Timestep too small; time = 1.2e-08, timestep = 1.25e-20\n"
+    log = GOOD_LOG + "doAnalyses: TRAN:  Timestep too small; time = 6e-08, timestep = 1.25e-20\n"
     with pytest.raises(levels.SimulationError, match="cell inv corner slow_1p08V_125C vector A=1"):
         levels.parse_levels(log, make_cell(), "slow_1p08V_125C")
 
@@ -115,11 +115,31 @@ def test_cells_reach_full_swing():
     assert result.returncode == 0, result.stdout + result.stderr
 
 
-# an output that is not meant to be restored is reported with its levels and never judged
-@pytest.mark.parametrize("restored, passed", [(True, False), (False, None)])
-def test_unrestored_output_is_reported(restored, passed):
+# an output listed as reduced swing is reported with its levels and never judged
+@pytest.mark.parametrize("full_swing, passed", [(True, False), (False, None)])
+def test_reduced_swing_output_is_reported(full_swing, passed):
     cell = levels.Cell("inv", Path("unused.spice"), ["A", "Y", "VDD", "VSS"], ["A"], ["Y"], "VDD", "VSS",
-                       {"Y": "!A"}, {"Y": restored})
+                       {"Y": "!A"}, {"Y": full_swing})
     rows = levels.judge(cell, "typ_1p20V_25C", {"Y": [0.70, 0.45]})
     assert rows[0]["passed"] is passed
     assert rows[0]["high"] == (0.70, "A=0") and rows[0]["low"] == (0.45, "A=1")
+
+
+# the metadata's list of reduced-swing outputs; a full adder marked as not restored is still judged
+@pytest.mark.parametrize("data, reduced", [({}, set()), ({"reduced_swing": ["S"]}, {"S"}),
+                                           ({"reduced_swing": ["S", "CO"], "restored": {"S": True}}, {"S", "CO"}),
+                                           ({"restored": {"S": False, "CO": False}}, set())])
+def test_reduced_swing_list(data, reduced):
+    assert levels.reduced_swing(data, ["CO", "S"], "fa.toml") == reduced
+
+
+@pytest.mark.parametrize("value, message", [("S", "not a list"), ([1], "not a list"), (["A"], "names A")])
+def test_garbled_reduced_swing(value, message):
+    with pytest.raises(levels.SimulationError, match=message):
+        levels.reduced_swing({"reduced_swing": value}, ["CO", "S"], "fa.toml")
+
+
+def test_library_full_adder_is_judged():
+    cell = levels.load_cell("etal_fa_1")
+    assert cell.full_swing == {"CO": True, "S": True}
+    assert levels.load_cell("case_fa12").full_swing == {"CO": False, "S": False}

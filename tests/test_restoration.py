@@ -36,7 +36,16 @@ def run_deck(*arguments, env=None):
 
 
 def findings(result):
-    return [line for line in result.stdout.splitlines() if not line.startswith("restoration:")]
+    return [line for line in result.stdout.splitlines()
+            if not line.startswith("restoration:") and " (marked as not restored) " not in line]
+
+
+def marked(result):
+    return [line for line in result.stdout.splitlines() if " (marked as not restored) " in line]
+
+
+def marked_outputs(result):
+    return {line.split(" at pin ")[1].split(":")[0] for line in marked(result)}
 
 
 @pytest.fixture(scope="module")
@@ -107,11 +116,17 @@ def test_copy_script_refuses_a_changed_source(built, tmp_path):
 
 # clean cells
 
+# etal_fa_1 is the 18-device PEG-FA, whose S and CO are driven through channels and marked as not restored
+MARKED = {"etal_fa_1": ["CO", "S"]}
+
+
 @pytest.mark.parametrize("name", ETAL_CELLS)
 def test_clean_cell_passes(name, tmp_path):
     result = run_deck(kit.BUILD / f"gds/{name}.gds", "--lyrdb", tmp_path / "out.lyrdb")
     assert result.returncode == 0, result.stdout + result.stderr
     assert findings(result) == []
+    assert [line.split(" at ")[0] for line in marked(result)] == [
+        f"{name} (marked as not restored) restore.channel" for _ in MARKED.get(name, [])]
 
 
 # signoff's Magic extraction, placed by the layout's labels, and the schematic alone
@@ -122,6 +137,21 @@ def test_clean_netlists_pass(name, tmp_path):
     assert extracted.returncode == 0, extracted.stdout + extracted.stderr
     schematic = run_deck("--netlist", kit.PROJECT / f"cells/{name}/{name}.spice", "--lyrdb", tmp_path / "out.lyrdb")
     assert schematic.returncode == 0, schematic.stdout + schematic.stderr
+    assert marked_outputs(schematic) == set(MARKED.get(name, []))
+
+
+# the schematic of etal_fa_1 with its metadata lacking [restored], as a cell meant to restore its outputs
+def test_full_adder_fails_unless_marked(tmp_path):
+    folder = tmp_path / "cells/etal_fa_1"
+    folder.mkdir(parents=True)
+    text = (kit.PROJECT / "cells/etal_fa_1/etal_fa_1.toml").read_text()
+    (folder / "etal_fa_1.toml").write_text(text.split("[restored]")[0])
+    result = run_deck("--netlist", kit.PROJECT / "cells/etal_fa_1/etal_fa_1.spice", "--cells", tmp_path / "cells",
+                      "--lyrdb", tmp_path / "out.lyrdb")
+    assert result.returncode == 1, result.stdout + result.stderr
+    assert [line.split(":")[0] for line in findings(result)] == [
+        "etal_fa_1 restore.channel at pin CO", "etal_fa_1 restore.channel at pin S"]
+    assert marked(result) == []
 
 
 # every output below is a complementary stage, so all three pass. a21oi_1: Y has a part of three PMOS joined by their
@@ -154,10 +184,84 @@ def test_peg_fa18(tmp_path):
     ]
 
 
-def test_case_fa12_fails_on_both_outputs(tmp_path):
+# its metadata marks both outputs as not restored; the copy in tests/cases/restoration has no [restored]
+def test_case_fa12_is_flagged_on_both_outputs(tmp_path):
     result = run_deck("--netlist", CASE_FA12, "--cell", "case_fa12", "--lyrdb", tmp_path / "out.lyrdb")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert findings(result) == []
+    assert marked_outputs(result) == {"CO", "S"}
+
+
+def test_case_fa12_fails_on_both_outputs(tmp_path):
+    result = run_deck("--netlist", CASE_FA12, "--cell", "case_fa12", "--cells", CASES, "--lyrdb",
+                      tmp_path / "out.lyrdb")
     assert result.returncode == 1, result.stdout + result.stderr
     assert {line.split(" at pin ")[1].split(":")[0] for line in findings(result)} == {"CO", "S"}
+    assert marked(result) == []
+
+
+# an output marked as not restored: a transmission gate is listed and passes, an inverter is stale
+def marked_stage(tmp_path, name, restored):
+    folder = tmp_path / "cells/stage"
+    folder.mkdir(parents=True)
+    (folder / "stage.toml").write_text((STAGES / "stage.toml").read_text() + f"[restored]\n{restored}\n")
+    return run_deck("--netlist", STAGES / f"{name}.spice", "--cells", tmp_path / "cells", "--lyrdb",
+                    tmp_path / "out.lyrdb")
+
+
+def test_marked_tgate_passes(tmp_path):
+    result = marked_stage(tmp_path, "tgate", "Y = false")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert findings(result) == []
+    assert marked(result) == [
+        "stage (marked as not restored) restore.channel at pin Y: part on no rail, NMOS and PMOS, pin A, through "
+        "net A with sg13_lv_nmos XN2, sg13_lv_pmos XP2",
+        "stage (marked as not restored) restore.rail at pin Y: no part on VDD",
+        "stage (marked as not restored) restore.rail at pin Y: no part on VSS",
+    ]
+    assert result.stdout.splitlines()[-1] == ("restoration: 1 cells judged, 1 outputs, 1 marked as not restored, "
+                                              "0 findings in 0 cells")
+
+
+# each just past the mark: a tgate marked restored, an inverter marked as not restored
+@pytest.mark.parametrize("name, restored, found", [
+    ("tgate", "Y = true", ["restore.channel", "restore.rail", "restore.rail"]),
+    ("inverter", "Y = false", ["restore.stale"]),
+    ("inverter", "Y = true", []),
+])
+def test_marked_stage(tmp_path, name, restored, found):
+    result = marked_stage(tmp_path, name, restored)
+    assert result.returncode == (1 if found else 0), result.stdout + result.stderr
+    assert [line.split(" ")[1] for line in findings(result)] == found
+    assert marked(result) == []
+
+
+def test_stale_line(tmp_path):
+    result = marked_stage(tmp_path, "inverter", "Y = false")
+    assert findings(result) == [
+        "stage restore.stale at pin Y: measured output Y marked as not restored, every part on one rail and of its "
+        "kind, expected Y restored, or a part that fails restore.channel or restore.rail"]
+
+
+@pytest.mark.parametrize("restored, message", [
+    ('Y = "no"', "[restored] Y is 'no', not true or false"),
+    ("A = false", "[restored] names A, which is not an output pin of stage"),
+    ("Z = false", "[restored] names Z, which is not an output pin of stage"),
+])
+def test_garbled_mark(tmp_path, restored, message):
+    result = marked_stage(tmp_path, "tgate", restored)
+    assert result.returncode == 2
+    assert message in result.stderr
+
+
+def test_mark_not_a_table(tmp_path):
+    folder = tmp_path / "cells/stage"
+    folder.mkdir(parents=True)
+    (folder / "stage.toml").write_text('restored = "no"\n' + (STAGES / "stage.toml").read_text())
+    result = run_deck("--netlist", STAGES / "tgate.spice", "--cells", tmp_path / "cells", "--lyrdb",
+                      tmp_path / "out.lyrdb")
+    assert result.returncode == 2
+    assert "[restored] is 'no', not a table" in result.stderr
 
 
 def stage_line(rule, measured, expected=EXPECTED):
@@ -293,6 +397,20 @@ def test_two_outputs_in_place_order(built, tmp_path, pins):
     (folder / "etal_mux2_1.toml").write_text("[pins]\n" + "\n".join(lines) + "\n")
     result = run_deck(built, "--cells", tmp_path / "cells", "--lyrdb", tmp_path / "out.lyrdb")
     assert findings(result) == A0_OUTPUT
+
+
+# the same two outputs with one of them marked as not restored, each way round
+@pytest.mark.parametrize("unrestored, kept", [("X", "A0"), ("A0", "X")])
+def test_one_of_two_outputs_marked(built, tmp_path, unrestored, kept):
+    folder = tmp_path / "cells/etal_mux2_1"
+    folder.mkdir(parents=True)
+    lines = ['A0 = "output"', 'X = "output"', 'A1 = "input"', 'S = "input"', 'VDD = "power"', 'VSS = "ground"']
+    (folder / "etal_mux2_1.toml").write_text("[pins]\n" + "\n".join(lines) + f"\n[restored]\n{unrestored} = false\n")
+    result = run_deck(built, "--cells", tmp_path / "cells", "--lyrdb", tmp_path / "out.lyrdb")
+    place = {"A0": "(1.430, 1.770)", "X": "(3.700, 2.085)"}
+    assert findings(result) == [line for line in A0_OUTPUT if f"at {place[kept]} um" in line]
+    assert len(marked(result)) == sum(1 for line in A0_OUTPUT if f"at {place[unrestored]} um" in line)
+    assert all(f"at {place[unrestored]} um" in line for line in marked(result))
 
 
 # the layout's labels place the findings of a netlist judged in its stead

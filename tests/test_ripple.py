@@ -10,17 +10,19 @@ import ripple  # noqa: E402
 
 @pytest.fixture(scope="module")
 def results():
-    cases = ["etal_fa_1", "peg_fa18"]
+    cases = ["etal_fa_1", "etal_fam_1", "peg_fa18"]
     with ThreadPoolExecutor(max_workers=len(cases)) as pool:
         return dict(zip(cases, pool.map(ripple.measure, cases)))
 
 
-# case S1 of the design review: per-cell arcs must add up to the chain's carry delay
+# case S1 of the design review: the arcs of a carry driven by gates add up to the chain's delay, those of a carry
+# passed through a transmission gate fall short of it
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_gate_driven_carry_adds_up(results, edge):
-    assert 0.9 <= results["etal_fa_1"][edge]["ratio"] <= 1.1
+    assert 0.9 <= results["etal_fam_1"][edge]["ratio"] <= 1.1
 
 
+@pytest.mark.parametrize("case", ["etal_fa_1", "peg_fa18"])
 @pytest.mark.parametrize("edge", ["rise", "fall"])
-def test_channel_driven_carry_is_optimistic(results, edge):
-    assert results["peg_fa18"][edge]["ratio"] >= 1.15
+def test_channel_driven_carry_is_optimistic(results, case, edge):
+    assert results[case][edge]["ratio"] >= 1.15

@@ -49,14 +49,14 @@ def test_envelope_that_overlaps():
     assert swing.envelope(rows)[("c", "Y")][2] is False
 
 
-# limits of a restored output: 10 % of vdd from each rail
+# limits of a full-swing output: 10 % of vdd from each rail
 
 @pytest.mark.parametrize("high, low, passed", [
     (1.08 - 0.001, 0.0, False), (1.08 + 0.001, 0.0, True),
     (1.2, 0.12 + 0.001, False), (1.2, 0.12 - 0.001, True),
 ])
-def test_restored_limits(high, low, passed):
-    assert swing.restored_passes((high, "h"), (low, "l"), 1.2) is passed
+def test_rail_limits(high, low, passed):
+    assert swing.rails_pass((high, "h"), (low, "l"), 1.2) is passed
 
 
 # runs
@@ -138,3 +138,13 @@ def test_carry_low_loses_up_to_two_thresholds(case_fa12_levels, corner, tmp_path
     # CO's PMOS takes its gate from X, itself a PMOS-passed 0 near |Vtp|, so its 0 stops more than one and at
     # most two thresholds above VSS
     assert 1.2 <= row["low"][0] / vtp <= 2.0, (row["low"], vtp)
+
+
+def test_garbled_reduced_swing_exits_2(tmp_path, capsys):
+    folder = tmp_path / "swing_bad"
+    folder.mkdir()
+    (folder / "swing_bad.toml").write_text('reduced_swing = "Y"\n' + (CASES / "swing_bad/swing_bad.toml").read_text())
+    code = swing.main(["--cell", "swing_bad", "--corner", TYP, "--cells-dir", str(tmp_path),
+                       "--netlist", f"swing_bad={CASES / 'swing_bad/swing_bad.spice'}"])
+    assert code == 2
+    assert "reduced_swing is 'Y', not a list of output names" in capsys.readouterr().err

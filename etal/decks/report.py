@@ -56,7 +56,7 @@ def extraction_lines(bulk_run, diffusion_run):
 
 
 def restoration_lines(restoration_run):
-    judged, outputs, findings = restoration_run
+    judged, outputs, findings, _ = restoration_run
     lines = ["", "# Restoration deck over sg13g2_stdcell", "",
              f"`python -m etal.decks restoration sg13g2_stdcell.gds --library` judged {outputs} output pins of "
              f"{len(judged)} kit cells and reported {len(findings)} findings in "

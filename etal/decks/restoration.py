@@ -1,5 +1,6 @@
 import re
 import sys
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -13,6 +14,7 @@ DESCRIPTIONS = {
     "restore.channel": "every part of the channel graph cut at VDD, VSS and an output that touches the output is on "
                        "exactly one rail, holds only PMOS on VDD or only NMOS on VSS, and holds no pin",
     "restore.rail": "the parts that touch an output reach VDD and VSS",
+    "restore.stale": "an output that the metadata marks as not restored fails restore.channel or restore.rail",
 }
 RAILS = ("VDD", "VSS")
 KINDS = {"VDD": "PMOS", "VSS": "NMOS"}
@@ -80,6 +82,23 @@ def netlist_channels(netlist, name, pins, places):
     return Channels(name, devices, pin_nets, nets, places)
 
 
+def read_unrestored(cells_dir, name, pins):
+    """Outputs that cells/NAME/NAME.toml marks as not restored ([restored] OUTPUT = false)."""
+    path = Path(cells_dir) / name / f"{name}.toml"
+    if not path.is_file():
+        return set()
+    with open(path, "rb") as stream:
+        restored = tomllib.load(stream).get("restored", {})
+    if not isinstance(restored, dict):
+        raise DeckError(f"{path}: [restored] is {restored!r}, not a table")
+    for pin, value in restored.items():
+        if pins.get(pin) != "output":
+            raise DeckError(f"{path}: [restored] names {pin}, which is not an output pin of {name}")
+        if not isinstance(value, bool):
+            raise DeckError(f"{path}: [restored] {pin} is {value!r}, not true or false")
+    return {pin for pin, value in restored.items() if not value}
+
+
 # judgement
 
 def count_text(count, word):
@@ -104,14 +123,15 @@ def part_text(channels, devices, nets, rails, kinds, inside):
             f"with {place_text(devices)}")
 
 
-def judge(channels, pins):
+def judge(channels, pins, unrestored=frozenset()):
+    """Findings, and a line for each failing part or rail of an output that the metadata marks as not restored."""
     signal = sorted(pin for pin, kind in pins.items() if kind in SIGNAL_DIRECTIONS)
     for pin in signal + list(RAILS):
         if not channels.pin_nets.get(pin):
             raise DeckError(f"{channels.cell}: no label or net {pin}, so its net is unknown")
     rail_nets = {rail: channels.pin_nets[rail] for rail in RAILS}
 
-    found = []
+    found, declared = [], []
     for pin in (pin for pin in signal if pins[pin] == "output"):
         if channels.places is None:
             x, y, where = None, None, f"pin {pin}"
@@ -122,7 +142,7 @@ def judge(channels, pins):
         outputs = channels.pin_nets[pin]
         cut = outputs | rail_nets["VDD"] | rail_nets["VSS"]
 
-        reached = set()
+        failing, reached = [], set()
         for index, (devices, nets) in enumerate(extract.channel_parts(channels.devices, cut)):
             terminals = {net for device in devices for net in (device.source, device.drain)}
             if not terminals & outputs:
@@ -133,19 +153,34 @@ def judge(channels, pins):
             reached.update(rails)
             if len(rails) == 1 and kinds == [KINDS[rails[0]]] and not inside:
                 continue
-            found.append((index, Finding(channels.cell, "restore.channel", x, y,
-                                         part_text(channels, devices, nets, rails, kinds, inside),
-                                         "part on one rail, PMOS only on VDD or NMOS only on VSS, no pin",
-                                         where=where)))
+            failing.append((index, Finding(channels.cell, "restore.channel", x, y,
+                                           part_text(channels, devices, nets, rails, kinds, inside),
+                                           "part on one rail, PMOS only on VDD or NMOS only on VSS, no pin",
+                                           where=where)))
         for index, rail in enumerate(RAILS):
             if rail not in reached:
-                found.append((index, Finding(channels.cell, "restore.rail", x, y, f"no part on {rail}",
-                                             f"a part on {rail}", where=where)))
+                failing.append((index, Finding(channels.cell, "restore.rail", x, y, f"no part on {rail}",
+                                               f"a part on {rail}", where=where)))
+
+        # an output marked as not restored must fail, and its findings are listed apart and pass
+        if pin not in unrestored:
+            found += failing
+        elif failing:
+            declared += failing
+        else:
+            found.append((0, Finding(channels.cell, "restore.stale", x, y,
+                                     f"output {pin} marked as not restored, every part on one rail and of its kind",
+                                     f"{pin} restored, or a part that fails restore.channel or restore.rail",
+                                     where=where)))
 
     order = list(DESCRIPTIONS)
-    found.sort(key=lambda entry: (order.index(entry[1].rule), entry[1].x or 0, entry[1].y or 0,
-                                  entry[1].where or "", entry[0]))
-    return [finding for _, finding in found]
+
+    def ordered(entries):
+        entries = sorted(entries, key=lambda entry: (order.index(entry[1].rule), entry[1].x or 0, entry[1].y or 0,
+                                                     entry[1].where or "", entry[0]))
+        return [finding for _, finding in entries]
+
+    return ordered(found), ordered(declared)
 
 
 def run(path, table, cell_name=None, library=False, lef=None, cells_dir=CELLS, netlist_path=None):
@@ -158,23 +193,32 @@ def run(path, table, cell_name=None, library=False, lef=None, cells_dir=CELLS, n
     else:
         layout, cells = None, netlist_cells(netlist_path, netlist, cell_name)
 
-    findings, outputs = [], 0
+    findings, declared, outputs = [], [], 0
     for cell in cells:
         name = cell if layout is None else cell.name
         pins = cell_pins(name, cells_dir, lef_macros)
         check_rail_pins(name, pins)
+        unrestored = read_unrestored(cells_dir, name, pins)
         if netlist is None:
             channels = layout_channels(layout, cell)
         else:
             channels = netlist_channels(netlist, name, pins, label_places(layout, cell) if layout else None)
         outputs += sum(1 for kind in pins.values() if kind == "output")
-        findings += judge(channels, pins)
-    return [cell if layout is None else cell.name for cell in cells], outputs, findings
+        cell_findings, cell_declared = judge(channels, pins, unrestored)
+        findings += cell_findings
+        declared += cell_declared
+    return [cell if layout is None else cell.name for cell in cells], outputs, findings, declared
 
 
-def summary(judged, outputs, findings, library):
-    return summary_line(f"restoration: {len(judged)} cells judged, {outputs} outputs", findings, DESCRIPTIONS,
-                        library)
+def declared_line(finding):
+    return f"{finding.cell} (marked as not restored) {finding.rule} at {finding.place()}: {finding.measured}"
+
+
+def summary(judged, outputs, findings, declared, library):
+    head = f"restoration: {len(judged)} cells judged, {outputs} outputs"
+    if declared:
+        head += f", {len({(finding.cell, finding.place()) for finding in declared})} marked as not restored"
+    return summary_line(head, findings, DESCRIPTIONS, library)
 
 
 def main(argv=None):
@@ -193,18 +237,20 @@ def main(argv=None):
 
     def work():
         table = load_rules(args.rules) if args.file is not None else None
-        judged, outputs, findings = run(args.file, table, args.cell, args.library, args.lef, args.cells,
-                                        args.netlist)
+        judged, outputs, findings, declared = run(args.file, table, args.cell, args.library, args.lef, args.cells,
+                                                  args.netlist)
         stem = (args.file or args.netlist).stem
         write_lyrdb(args.lyrdb or DEFAULT_LYRDB / f"{stem}.lyrdb", "restoration", args.file or args.netlist,
                     DESCRIPTIONS, judged, findings)
-        return judged, outputs, findings
+        return judged, outputs, findings, declared
 
     result, code = guarded("restoration", work, (extract.ExtractError,))
     if result is None:
         return code
-    judged, outputs, findings = result
+    judged, outputs, findings, declared = result
+    for finding in declared:
+        print(declared_line(finding))
     for finding in findings:
         print(finding.line())
-    print(summary(judged, outputs, findings, args.library))
+    print(summary(judged, outputs, findings, declared, args.library))
     return exit_code(findings, args.library)
