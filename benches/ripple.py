@@ -46,15 +46,15 @@ def step(vdd, ramp, rising_first=True):
             f"{second:.6g} {high} {second + ramp:.6g} {low})")
 
 
-def header(case, purpose):
-    vdd = levels.CORNERS[CORNER][1]
-    return [f"ripple {case} {purpose} {CORNER}", *levels.corner_lines(CORNER), f".include {CASES[case]}",
+def header(case, purpose, corner):
+    vdd = levels.CORNERS[corner][1]
+    return [f"ripple {case} {purpose} {corner}", *levels.corner_lines(corner), f".include {CASES[case]}",
             f"vpower VDD 0 {vdd}", "vground VSS 0 0", f"va A 0 {vdd}", "vb B 0 0"]
 
 
-def chain_deck(case, ports):
-    vdd = levels.CORNERS[CORNER][1]
-    lines = header(case, "chain")
+def chain_deck(case, ports, corner=CORNER):
+    vdd = levels.CORNERS[corner][1]
+    lines = header(case, "chain", corner)
 
     # propagate in every bit
     lines.append(f"vci c0 0 {step(vdd, EDGE)}")
@@ -81,10 +81,10 @@ def chain_deck(case, ports):
     return "\n".join(lines)
 
 
-def single_deck(case, ports, slews, loads):
+def single_deck(case, ports, slews, loads, corner=CORNER):
     """One lone cell per bit and edge, driven by an ideal ramp of that bit's in-chain slew."""
-    vdd = levels.CORNERS[CORNER][1]
-    lines = header(case, "single")
+    vdd = levels.CORNERS[corner][1]
+    lines = header(case, "single", corner)
     for edge in EDGES:
         for bit in range(BITS):
             tag = f"{edge}_{bit}"
@@ -102,14 +102,14 @@ def vector(edge):
     return f"A=1 B=0 CI {edge}"
 
 
-def measure(case):
-    vdd = levels.CORNERS[CORNER][1]
-    where = f"cell {case} corner {CORNER}"
+def measure(case, corner=CORNER):
+    vdd = levels.CORNERS[corner][1]
+    where = f"cell {case} corner {corner}"
     ports = ports_of(case)
 
-    folder = kit.BUILD / "ripple" / f"{case}-chain"
+    folder = kit.BUILD / "ripple" / f"{case}-{corner}-chain"
     levels.prepare(folder)
-    log, returncode = levels.run_ngspice(folder, chain_deck(case, ports), where)
+    log, returncode = levels.run_ngspice(folder, chain_deck(case, ports, corner), where)
     names = {f"chain_{edge}": vector(edge) for edge in EDGES}
     names.update({f"charge_{edge}": vector(edge) for edge in EDGES})
     names.update({f"slew_{edge}_{bit}": vector(edge) for edge in EDGES for bit in range(BITS)})
@@ -129,10 +129,10 @@ def measure(case):
             "loads": [capacitance] * (BITS - 1) + [END_LOAD],
         }
 
-    folder = kit.BUILD / "ripple" / f"{case}-single"
+    folder = kit.BUILD / "ripple" / f"{case}-{corner}-single"
     levels.prepare(folder)
     deck = single_deck(case, ports, {edge: result[edge]["slews"] for edge in EDGES},
-                       {edge: result[edge]["loads"] for edge in EDGES})
+                       {edge: result[edge]["loads"] for edge in EDGES}, corner)
     log, returncode = levels.run_ngspice(folder, deck, where)
     names = {f"single_{edge}_{bit}": vector(edge) for edge in EDGES for bit in range(BITS)}
     values = levels.read_measurements(log, names, where, returncode=returncode)
@@ -143,8 +143,8 @@ def measure(case):
     return result
 
 
-def show(results):
-    print(f"ripple, {BITS} bits, {CORNER}, {datetime.now(timezone.utc):%Y-%m-%d}")
+def show(results, corner=CORNER):
+    print(f"ripple, {BITS} bits, {corner}, {datetime.now(timezone.utc):%Y-%m-%d}")
     print(f"{'cell':10} {'edge':5} {'ci cap/fF':>9} {'chain/ps':>9} {'sum of cells/ps':>15} {'ratio':>6} "
           f"{'8 x one cell':>13}")
     for case, result in results.items():
@@ -169,13 +169,14 @@ def show(results):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="carry ripple delay against the sum of single-cell arcs")
     parser.add_argument("--case", action="append", choices=sorted(CASES))
+    parser.add_argument("--corner", choices=sorted(levels.CORNERS), default=CORNER)
     options = parser.parse_args(argv)
     cases = options.case or list(CASES)
 
     def attempt(case):
-        where = f"cell {case} corner {CORNER}"
+        where = f"cell {case} corner {options.corner}"
         try:
-            return measure(case), None
+            return measure(case, options.corner), None
         except (levels.SimulationError, kit.KitError) as error:
             message = str(error)
             if not message.startswith(where):
@@ -186,7 +187,7 @@ def main(argv=None):
         outcomes = dict(zip(cases, pool.map(attempt, cases)))
 
     errors = [error for _, error in outcomes.values() if error]
-    show({case: result for case, (result, _) in outcomes.items() if result})
+    show({case: result for case, (result, _) in outcomes.items() if result}, options.corner)
     for error in errors:
         print(f"error: {error}", file=sys.stderr)
     return 2 if errors else 0

@@ -24,11 +24,11 @@ The flow reads the project's LEF, typical Liberty and GDS from build/ as additio
    figure                  value        second measure
    ======================  ===========  ==================================================
    placed cells            143          143 instances in 6_final.v
-   cell area               3596.1 um²   3596.1 um², the LEF areas of the cells of 6_final.v
+   cell area               3565.3 um²   3565.3 um², the LEF areas of the cells of 6_final.v
    core area               11583.1 um²  the configured 110 x 110 um core less row rounding
-   routed wire length      4298 um      4453 um, Metal2 to Metal4 area of 6_final.gds over the 0.2 um wire width
+   routed wire length      4324 um      4473 um, Metal2 to Metal4 area of 6_final.gds over the 0.2 um wire width
    ======================  ===========  ==================================================
 
 The cell area leaves out the fill cells. The second measure of the wire length leaves out Metal1, which also holds the rails and the cells' own wiring, and Metal5, which holds the power grid, so it is only an estimate. tests/test_block.py holds it within 30 % of the router's figure and the cell area within 1 %.
 
-The flow's final report gives a worst setup slack of 0.67 ns at the 3.0 ns clock. Before the etal_fai_1 chain was added, with the cells before the dense redraw (etal_fa_1 in 25 sites, etal_mux2_1 in 10), the block had a cell area of 2943.0 um², and after the redraw 2855.9 um². The etal cells shrank by 88.9 um² in that step (eight etal_fa_1 by 10.89 um² each and one etal_mux2_1 by 1.81 um²), and the kit cells that the flow placed grew by 1.8 um². With the 18-device etal_fa_1, 16 sites wide against 19, the cell area fell from 3645.1 um² to 3596.1 um², 43.5 um² of it in the eight etal_fa_1, and the flow placed one kit cell fewer. The flow times the etal_fa_1 chain from single-cell tables, which understate a carry passed through a transmission gate in every bit (carry ripple in doc/circuits.rst), so the slack of that chain is optimistic. signoff's routed check on the block's 6_final.odb and 6_final.gds passes in the CI run of doc/budget.rst.
+The flow's final report gives a worst setup slack of 0.66 ns at the 3.0 ns clock. Before the etal_fai_1 chain was added, with the cells before the dense redraw (etal_fa_1 in 25 sites, etal_mux2_1 in 10), the block had a cell area of 2943.0 um², and after the redraw 2855.9 um². The etal cells shrank by 88.9 um² in that step (eight etal_fa_1 by 10.89 um² each and one etal_mux2_1 by 1.81 um²), and the kit cells that the flow placed grew by 1.8 um². With the 18-device etal_fa_1, 14 sites wide against 19, the cell area fell from 3645.1 um² to 3565.3 um², 72.6 um² of it in the eight etal_fa_1, and the flow placed one kit cell fewer. The flow times the etal_fa_1 chain from single-cell tables, which understate a carry passed through a transmission gate in every bit (carry ripple in doc/circuits.rst), so the slack of that chain is optimistic. signoff's routed check on the block's 6_final.odb and 6_final.gds passes in the CI run of doc/budget.rst.

@@ -93,7 +93,7 @@ The input ramp starts at 50 ps, after the DC operating point of the starting vec
 
    stop = 50 ps + ramp + floor + 4 · R · load
 
-where R is the output resistance and the floor the settling time of the cell at that corner. Both come from a probe run that precedes the cell's other runs at that corner. The probe drives every switching arc with the fastest edge into the lightest load, and for each output and edge the first arc that gives it into the heaviest load, each for 2 ns plus five times 12 kΩ times the load after its ramp. The floor is twice the longest time, over the lightest-load points, from the end of the ramp until the output stays within 2 % of vdd of its rail, and at least 0.1 ns. R is the largest over the heaviest-load points of the 20-80 % slew divided by the load and by ln 4, the output resistance of a single pole. The stop is capped at 100 ns.
+where R is the output resistance and the floor the settling time of the cell at that corner. Both come from a probe run that precedes the cell's other runs at that corner. The probe drives every switching arc with the fastest edge into the lightest load and into the heaviest load, each for 2 ns plus five times 40 kΩ times the load after its ramp. Every arc is probed because the arcs of one output can differ in drive. S of etal_fa_1 is passed from CI through a transmission gate in some arcs and from the inner node P through two PMOS in series in others. The floor is twice the longest time, over the lightest-load points, from the end of the ramp until the output stays within 2 % of vdd of its rail, and at least 0.1 ns. R is the largest over the heaviest-load points of the 20-80 % slew divided by the load and by ln 4, the output resistance of a single pole. The stop is capped at 100 ns.
 
 .. table:: Probe results, from the run named under Run time
 
@@ -102,15 +102,15 @@ where R is the output resistance and the floor the settling time of the cell at 
    ===========  ===============  =======  ========
    etal_mux2_1  typ_1p20V_25C    2.91 kΩ  0.284 ns
    etal_mux2_1  slow_1p08V_125C  4.50 kΩ  0.471 ns
-   etal_fa_1    typ_1p20V_25C    2.91 kΩ  0.603 ns
-   etal_fa_1    slow_1p08V_125C  4.50 kΩ  1.010 ns
+   etal_fa_1    typ_1p20V_25C    15.1 kΩ  0.530 ns
+   etal_fa_1    slow_1p08V_125C  23.8 kΩ  0.838 ns
    etal_fai_1   typ_1p20V_25C    2.91 kΩ  0.531 ns
-   etal_fai_1   slow_1p08V_125C  4.49 kΩ  0.857 ns
-   etal_fam_1   typ_1p20V_25C    2.91 kΩ  0.683 ns
-   etal_fam_1   slow_1p08V_125C  4.50 kΩ  1.120 ns
+   etal_fai_1   slow_1p08V_125C  4.50 kΩ  0.857 ns
+   etal_fam_1   typ_1p20V_25C    2.92 kΩ  0.683 ns
+   etal_fam_1   slow_1p08V_125C  4.52 kΩ  1.120 ns
    ===========  ===============  =======  ========
 
-An output driven by a single pole settles from 50 % to within 2 % of its rail in ln 25 = 3.2 time constants, and the probe showed 3.1 for etal_mux2_1 and etal_fa_1 at the slow corner. Four time constants and a floor of twice the probe's settling leave at least 154 ps between the settling of any output and its stop over every point of the four cells at both corners. Each run's summary line gives this margin.
+An output driven by a single pole settles from 50 % to within 2 % of its rail in ln 25 = 3.2 time constants. Four time constants and a floor of twice the probe's settling leave at least 154 ps between the settling of any output and its stop over every point of the four cells at both corners, the least at etal_mux2_1's S to X at typ_1p20V_25C. Each run's summary line gives this margin. etal_fa_1's resistance is that of its weakest arcs, S passed from P through two PMOS, and its other arcs, passed through one transmission gate, run longer than they need.
 
 .. table:: ngspice settings
 
@@ -132,7 +132,7 @@ Measurements
 
 The delay runs from the input's 50 % point to the output's last 50 % crossing in the direction of its edge. The output slew is the time between the last 20 % and last 80 % crossings. The delay and slew of an output do not change by more than 1 ps or 0.5 % when the maximum step is reduced to 1 ps at three points: the middle of the grid, the slowest edge into the lightest load and the fastest edge into the heaviest load (tests/test_characterise.py).
 
-The supply energy of a point is vdd times the charge delivered by the VDD source from the start of the run to its stop, less the standing current of the final vector over the same time, which takes the leakage out. Where an output rises, the supply also charges its load, and vdd times the load times the output's level at the stop is taken out of the rising edge's energy. When several outputs switch in one run, the remainder is shared equally among them. rise_power and fall_power of an output hold these energies for its rising and falling edges, each the mean over the side states of its timing group. An input pin's internal_power holds, for each of its edges, the supply energy in the side states in which no output switches, averaged over them. An input that switches an output in every side state (each input of etal_fa_1) has no such group.
+The supply energy of a point is vdd times the charge delivered by the VDD source from the start of the run to its stop, less the standing current of the final vector over the same time, which takes the leakage out. Where an output rises, the supply also charges its load, and vdd times the load times the output's level at the stop is taken out of the rising edge's energy. The outputs of etal_fa_1 take that charge from an input pin through channels instead (from CI or A, or from A or B through P), so their rising energies are negative, down to -0.216 pJ for A to CO rising at 0.3 pF and typ_1p20V_25C, half of C·vdd². That energy comes from the driver of the input and is in no table of either cell. When several outputs switch in one run, the remainder is shared equally among them. rise_power and fall_power of an output hold these energies for its rising and falling edges, each the mean over the side states of its timing group. An input pin's internal_power holds, for each of its edges, the supply energy in the side states in which no output switches, averaged over them. An input that switches an output in every side state (each input of etal_fa_1) has no such group.
 
 Pin capacitance is the charge delivered by the input source over the run, less its standing current, divided by vdd. It is taken at an input transition of 0.0966 ns into the lightest load. rise_capacitance is the largest over every side state of the input's rising edge and fall_capacitance the largest over those of its falling edge, and capacitance is the larger of the two. For a diffusion input this includes the internal node that the input charges through its pass gate.
 
@@ -183,24 +183,26 @@ The figures of this section are from the cell as redrawn on 2026-12-21 (``signof
 Run time
 --------
 
-The figures below are from ``$PYTHON_EXE -m etal.characterise``, run by ``make views`` on 2026-12-21 on 8 workers over the four library cells, as drawn with 0.42 µm internal devices.
+The figures below are from ``$PYTHON_EXE -m etal.characterise``, run by ``make views`` on 2026-12-21 on 8 workers over the four library cells, with the 18-device etal_fa_1 and every arc probed.
 
 .. table:: Run time
 
-   ===========  ===============  ====  =============
-   cell         corner           runs  core-minutes
-   ===========  ===============  ====  =============
-   etal_mux2_1  typ_1p20V_25C    26    0.45
-   etal_mux2_1  slow_1p08V_125C  26    0.49
-   etal_fa_1    typ_1p20V_25C    26    1.91
-   etal_fa_1    slow_1p08V_125C  26    2.12
-   etal_fai_1   typ_1p20V_25C    26    1.60
-   etal_fai_1   slow_1p08V_125C  26    1.83
-   etal_fam_1   typ_1p20V_25C    26    2.92
-   etal_fam_1   slow_1p08V_125C  26    3.04
-   all          both             208   14.36
-   ===========  ===============  ====  =============
+   ===========  ===============  ====  =============  ====================
+   cell         corner           runs  core-minutes   of which the probe
+   ===========  ===============  ====  =============  ====================
+   etal_mux2_1  typ_1p20V_25C    26    1.22           0.35
+   etal_mux2_1  slow_1p08V_125C  26    1.36           0.32
+   etal_fa_1    typ_1p20V_25C    26    6.44           0.99
+   etal_fa_1    slow_1p08V_125C  26    8.72           1.11
+   etal_fai_1   typ_1p20V_25C    26    4.80           1.22
+   etal_fai_1   slow_1p08V_125C  26    5.12           1.13
+   etal_fam_1   typ_1p20V_25C    26    7.22           1.71
+   etal_fam_1   slow_1p08V_125C  26    8.14           1.71
+   all          both             208   43.02          8.54
+   ===========  ===============  ====  =============  ====================
 
-The run took 112 s of wall-clock time. The runs of a cell include its probe and its leakage run. Before the redraw, the same command over etal_mux2_1 and etal_fa_1 alone, with nothing else running, took 5.80 core-minutes. With a fixed stop of the ramp plus 2 ns plus five times 12 kΩ times the load, ``alterparam`` and ``reset`` between points and a flat 10 ps step, those two cells took 31.6 core-minutes on 2026-12-20. Three changes give the difference. ``reset`` read the models again at every point, about 45 ms each, and ``alter`` does not. The stop from the cell's own resistance (2.9 to 4.5 kΩ, against the fixed 12 kΩ) and floor cuts the simulated time of a 49-point run from 457 ns to about 180 ns. The longer step of the slow edges saves a third of what remains. With the flat 10 ps step the two cells took 9.3 core-minutes and every delay and slew table was the same as the fixed-stop run's to the last printed digit. With the longer step the largest change of any delay or slew entry is 0.6 %, well within the 5 % or 2 ps of signoff's arcs check, and the energies change by up to 3.6 % of their value (0.2 fJ).
+The run took 332 s of wall-clock time. The runs of a cell include its probe and its leakage run. etal_fa_1's runs are the longest per point because its stop is set by the 15.1 kΩ and 23.8 kΩ of its weakest arcs. Core-seconds depend on the machine. On the machine of this run, etal_mux2_1 alone at typ_1p20V_25C on 2 workers took 1.39 core-minutes, and 1.12 core-minutes with the probe of one arc per output and edge that preceded the present one, so probing every arc costs about a quarter more for that cell.
 
-``signoff run signoff/etal.toml`` reads both libraries in its two corners. Its liberty, arcs and logic checks pass for the three cells at both corners in the CI run of doc/budget.rst.
+Before the dense redraw, on the machine of that day, etal_mux2_1 and etal_fa_1 (then of 22 devices) alone took 5.80 core-minutes. With a fixed stop of the ramp plus 2 ns plus five times 12 kΩ times the load, ``alterparam`` and ``reset`` between points and a flat 10 ps step, those two cells took 31.6 core-minutes on 2026-12-20. Three changes give the difference. ``reset`` read the models again at every point, about 45 ms each, and ``alter`` does not. The stop from the cell's own resistance (2.9 to 4.5 kΩ, against the fixed 12 kΩ) and floor cuts the simulated time of a 49-point run from 457 ns to about 180 ns. The longer step of the slow edges saves a third of what remains. With the flat 10 ps step the two cells took 9.3 core-minutes and every delay and slew table was the same as the fixed-stop run's to the last printed digit. With the longer step the largest change of any delay or slew entry is 0.6 %, well within the 5 % or 2 ps of signoff's arcs check, and the energies change by up to 3.6 % of their value (0.2 fJ).
+
+``signoff run signoff/etal.toml`` reads both libraries in its two corners. Its liberty, arcs and logic checks pass for the four cells at both corners in the CI run of doc/budget.rst.

@@ -11,7 +11,7 @@ Each cell is drawn dense. Neighbours on one net share diffusion, a series node t
    cell            sites, before   sites, after   width (µm)
    ==============  ==============  =============  ===========
    etal_mux2_1     10              9              4.32
-   etal_fa_1       25              16             7.68
+   etal_fa_1       25              14             6.72
    etal_fai_1      (not drawn)     16             7.68
    etal_fam_1      (not drawn)     20             9.60
    case_fa12       (not drawn)     12             5.76
@@ -20,7 +20,7 @@ Each cell is drawn dense. Neighbours on one net share diffusion, a series node t
    sg13g2_mux2_1                   10             4.80
    ==============  ==============  =============  ===========
 
-The etal widths are those of the recipes in cells/, the kit's those of sg13g2_stdcell.lef. Before is the layout with 0.50 µm and 0.75 µm internal devices, each in a diffusion island of its own or shared in pairs (2026-12-20), after the dense redraw (2026-12-21). Before and after, etal_fa_1 held 22 devices, and in its 18-device form of 2026-12-21 it is 16 sites wide, two under the redraw's target of 18. etal_mux2_1 is at the floor of 9 sites that its topology allows. case_fa12 is a test case outside the rows and no library cell.
+The etal widths are those of the recipes in cells/, the kit's those of sg13g2_stdcell.lef. Before is the layout with 0.50 µm and 0.75 µm internal devices, each in a diffusion island of its own or shared in pairs (2026-12-20), after the dense redraw (2026-12-21). Before and after, etal_fa_1 held 22 devices, and in its 18-device form of 2026-12-21 it is 14 sites wide, four under the redraw's target of 18. etal_mux2_1 is at the floor of 9 sites that its topology allows. case_fa12 is a test case outside the rows and no library cell.
 
 An input may reach a source or drain inside the cell (the diffusion_inputs listed in the cell's toml). In etal_mux2_1, etal_fai_1 and etal_fam_1 no output is connected to an input through a channel, and every output is the drain of a complementary inverter. etal_fa_1 is the 18-device cell that release 0.1 names, whose S and CO are passed from its inputs through channels.
 
@@ -110,67 +110,65 @@ Neither output is restored. Each level reaches S and CO through a transmission g
 Stick diagram
 ~~~~~~~~~~~~~
 
-Both rows use one column order in four diffusion strips: the A inverter, the XNOR, the XOR, and the carry and sum stages, which share the CI node. Read left to right, with gates in capitals and nodes in brackets, the NMOS row is::
+Both rows use one column order in three diffusion strips: the sum and carry stages, which share the CI node, the XNOR and the XOR, which share the B node, and the A inverter. Read left to right, with gates in capitals and nodes in brackets, the NMOS row is::
 
-   [VSS] A [AN] | [A] B [PN] A [B] | [B] AN [P] B [AN] | [A] PN [CO] P [CI] PN [S] CI [PN]
+   [PN] CI [S] PN [CI] P [CO] PN [A] | [A] B [PN] A [B] AN [P] B [AN] | [AN] A [VSS]
 
 and the PMOS row is::
 
-   [VDD] A [AN] | [AN] B [PN] AN [B] | [B] A [P] B [A] | [A] P [CO] PN [CI] P [S] CI [P]
+   [P] CI [S] P [CI] PN [CO] P [A] | [A] B [P] A [B] AN [PN] B [AN] | [AN] A [VDD]
 
-The XNOR strip is the XOR strip mirrored, with A and AN exchanged and PN for P. Every shared node is contacted. The gates of the fourth strip alternate between P and PN in each row. The PMOS gates of P (XP9, XP6) take P from the over track and the NMOS gates of PN (XN9, XN6) take PN from the under track, and XN8 and XP8 take theirs from XP6 and XN9 through two crossovers in the channel.
+Every node is contacted. The three select columns of the first strip alternate between PN and P in each row. The NMOS gates of PN (XN6, XN9) are joined on the under track and the PMOS gates of P (XP6, XP9) on the over track. XN8 takes P from the XP9 column and XP8 takes PN from the XN6 column, through two poly jogs in the channel that pass under the CI and CO joins.
 
 .. table:: Gate columns of etal_fa_1, with the node to the right of each column (N / P)
 
-   ==================  ===========  ==========  ========================================================
-   x (µm)              devices      gate N / P  node to the right
-   ==================  ===========  ==========  ========================================================
-   0.515               XN1, XP1     A / A       AN / AN, end of strip 1 (rail at 0.26 on the left)
-   1.14                gap                      A contact under the NMOS row, AN contact at the PMOS row
-   1.765               XN5, XP5     B / B       PN / PN (A / AN at 1.51 on the left)
-   2.275               XN4, XP4     A / AN      B / B, end of strip 2
-   2.925               gap                      AN poly column under the B plate
-   3.575               XN2, XP2     AN / A      P / P (B at 3.32 on the left)
-   4.085               XN3, XP3     B / B       AN / A, end of strip 3
-   4.48, 4.625, 4.875  gap                      A contact on the top track, AN column, P column
-   5.415               XN9, XP9     PN / P      CO / CO (A at 5.16 on the left)
-   5.925               XN8, XP8     P / PN      CI / CI
-   6.435               XN6, XP6     PN / P      S / S
-   6.945               XN7, XP7     CI / CI     PN / P, end of strip 4
-   7.34                                         P contact on the top track
-   ==================  ===========  ==========  ========================================================
+   ============  ==========  ==========  ======================================================
+   x (µm)        devices     gate N / P  node to the right
+   ============  ==========  ==========  ======================================================
+   0.155                                 S poly column at the cell edge
+   0.695         XN7, XP7    CI / CI     S / S (PN / P at 0.44 on the left)
+   1.205         XN6, XP6    PN / P      CI / CI
+   1.715         XN8, XP8    P / PN      CO / CO
+   2.225         XN9, XP9    PN / P      A / A, end of strip 1
+   2.765, 3.075  gap                     P column, PN column
+   3.615         XN5, XP3    B / B       PN / P (A at 3.36 on the left)
+   4.125         XN4, XP2    A / A       B / B
+   4.635         XN2, XP4    AN / AN     P / PN
+   5.145         XN3, XP5    B / B       AN / AN, end of strip 2
+   5.455         gap                     AN block
+   6.165         XN1, XP1    A / A       rail (AN at 5.91 on the left)
+   ============  ==========  ==========  ======================================================
 
 .. table:: Tracks of etal_fa_1
 
-   ===========  ======  ========  ==========================================================
-   track        y (µm)  layer     nets, with their x span in µm
-   ===========  ======  ========  ==========================================================
-   under        0.315   GatPoly   A 0.515 to 2.275, AN 2.925 to 4.625, PN 5.415 to 6.435
-   gate end     0.48    Metal1    A 1.14 to 1.51, PN contact at 5.415
-   bottom       0.52    Metal1    PN 2.02 to 7.20
-   nmos join    1.38    Metal1    AN 4.34 to 4.625, S 6.69 to 7.23
-   p cross      1.59    GatPoly   P 5.925 to 6.435
-   pn cross     1.90    GatPoly   PN 5.415 to 5.925
-   b run        1.95    GatPoly   B 1.765 to 2.53, B 3.32 to 4.085
-   high bar     2.06    Metal1    P 3.83 to 4.72
-   high bar     2.06    GatPoly   P 4.72 to 4.875
-   pmos join    2.40    Metal1    S 6.69 to 7.23
-   pmos row     2.83    Metal1    AN 0.77 to 1.51
-   top          3.26    Metal1    A 0.70 to 5.16, P 7.20 to 7.34
-   over         3.465   GatPoly   AN 1.14 to 2.925, A 3.575 to 4.48, P 4.875 to 7.34
-   ===========  ======  ========  ==========================================================
+   ==========  ============  ========  ==================================================================
+   track       y (µm)        layer     nets, with their x span in µm
+   ==========  ============  ========  ==================================================================
+   under       0.315         GatPoly   PN 1.205 to 3.075, B 3.615 to 5.145
+   b bar       0.40 to 0.63  Metal1    B 4.25 to 5.24
+   bottom      0.52          Metal1    S 0.24 to 0.95, PN 3.16 to 3.87, B 4.38 to 5.145
+   a block     0.81 to 1.46  Metal1    A 2.35 to 3.49
+   low         1.38          Metal1    PN 0.44 to 1.19, A 3.36 to 4.125
+   p jog       1.60          GatPoly   P 1.715 to 2.225
+   middle      1.72          Metal1    P 2.68 to 4.89
+   ci plate    1.64 to 2.14  Metal1    CI 0.565 to 1.66
+   pn jog      1.95          GatPoly   PN 1.205 to 1.715
+   high        2.06          Metal1    A 2.285 to 2.48, AN 4.635 to 5.60
+   upper       2.40          Metal1    P 0.44 to 1.19, A 2.48 to 3.36, B 4.38 to 5.145
+   top         3.26          Metal1    S 0.24 to 0.95, PN 3.16 to 4.89
+   top bars    3.15 to 3.38  Metal1    S 0.11 to 1.06, CO 1.26 to 2.23
+   over        3.465         GatPoly   P 1.205 to 2.765, A 4.125 to 6.165
+   ==========  ============  ========  ==================================================================
 
-P leaves the XOR's node column at 3.83 µm on the high bar and rises in poly at 4.875 µm to the over track, which feeds XP9 and XP6 and ends at a contact on the top track beside XP7's P node. PN leaves the XNOR's node column at 2.02 µm downwards and runs on the bottom track to XN7's PN node at the right end. On its way it meets a contact on the end of XN9's gate at 5.415 µm, from which the under track feeds XN6.
+P and PN change rows between the second and the fourth node of the XOR strip, so one of them crosses the channel there and the other leaves both rows outwards. P crosses on the middle track, from XP3's node at 3.87 µm to XN2's node at 4.89 µm, and continues left to a poly contact at 2.68 µm. A poly column at 2.765 µm takes it up to the over track, which carries it to XP9 and XP6, down the jog to XN8, and to a contact on the XP6 gate at 2.40 µm, from which the upper track reaches the P node at the left end of the first strip. PN leaves XN5's node on the bottom track and XP4's node on the top track. Both end on a poly column at 3.075 µm that runs from the under track to the top track, so the under track carries PN to XN9 and XN6, and up the jog to XP8. A contact on the XN6 column at 1.38 µm joins the PN node at the left end of the first strip on the low track. The two contacts on the XN6 and XP6 column sit 15 nm left of the gate, which leaves the metal space of 0.18 µm to the CI join.
 
-A runs in poly from the inverter gate along the under track to XN4's gate, and a contact on that poly at 1.14 µm joins XN5's A node. A contact at 0.70 µm on the top end of the inverter gate puts A on the top track, which joins XP3's A node and the A node of the fourth strip (a node column at 5.16 µm), and a contact at 4.48 µm feeds XP2's gate from the over track. The top contact sits 0.185 µm right of the inverter gate so that its Metal1 pad keeps 0.18 µm from the VDD strap.
+One Metal1 block joins the NMOS A nodes at both ends of the first gap and carries the A pin. A join that steps left to 2.285 µm past the P contact takes A up to XP9's node, and the upper track joins that node to XP3's. The low track takes A from the block to a contact on the XN4 column, and the over track joins the gates of XP2 and XP1. B's NMOS node goes along the bottom track to a contact on the lower end of the right B column and its PMOS node along the upper track to a contact on the same column in the channel, so the two nodes are joined through that column's poly. The under track joins the two B columns. AN joins its four nodes in a block between the second and third strips and reaches its column on the high track. CI is contacted on its gate column on the middle track, and its plate takes it past the S node to a join on its own node at 1.58 µm. CO is joined by a column at 1.935 µm.
 
-AN joins its NMOS and PMOS nodes at the inverter in a column at 0.77 µm and continues in the PMOS row to XP5's AN node. A contact at 1.14 µm, between the PMOS diffusions of the inverter and the XNOR, takes it to the over track for XP4's gate. At 2.925 µm the poly drops under the B plate to the under track, which feeds XN2's gate and rises at 4.625 µm to a contact on the nmos join beside XN3's AN node.
+S lies between the CI gate and the CI node, so it cannot be joined in the channel without closing CI's way. Its nodes leave on the bottom and top tracks to contacts at 0.24 µm, joined by a poly column at the cell edge, 2.74 µm of 0.13 µm poly (21 squares, about 150 Ω at the kit's 7 Ω per square of salicided poly) in series with S's NMOS node. This is 1 % of the 15.1 kΩ that the characterisation probe finds for the weakest arcs at typ_1p20V_25C, and the capacitance-only extraction that characterisation uses leaves it out.
 
-B is one plate over the four B nodes of the XNOR and the XOR. A contact on the plate at 2.53 µm feeds the XNOR's B column at 1.765 µm, and one at 3.32 µm the XOR's B column at 4.085 µm, both on the b run under the node columns of PN and P. CI joins its two nodes in a column at 6.18 µm, and its plate reaches a contact on its gate column at 6.83 µm. S joins its nodes in two arms on the nmos and pmos joins around the CI plate, closed by a column at 7.23 µm. CO joins its nodes in a column at 5.67 µm.
+Every pin is a Metal1 plate on which a Via1 fits: S 0.11 to 1.06 µm at 3.15 to 3.38 µm, CI 0.565 to 1.66 µm at 1.64 to 2.14 µm, CO 1.26 to 2.23 µm at 3.15 to 3.38 µm, A 2.35 to 3.49 µm at 0.81 to 1.46 µm, and B 4.25 to 5.24 µm at 0.40 to 0.63 µm. The bars along the rails are shorter than 1 µm, so M1.e allows them 0.18 µm from the rails. The template deck finds a Via1 on a Metal2 track for every pin in 14 of 14 placements.
 
-Every pin is a Metal1 plate on which a Via1 fits: A 1.48 to 2.46 µm on the top track, B 2.40 to 3.45 µm at 0.82 to 2.96 µm, CO 5.47 to 5.87 µm at 1.45 to 2.35 µm, CI 6.05 to 6.97 µm at 1.64 to 2.14 µm, and S 7.15 to 7.57 µm at 1.50 to 2.30 µm. The B plate keeps 0.22 µm from the bottom and top tracks and the CO plate is shorter than 1 µm, because of M1.e. The template deck finds a Via1 on a Metal2 track for A, B and CI in 14 of 14 placements and for CO and S in 8.
-
-The cell is 16 sites wide (7.68 µm). With four strips and nine columns the floor by the rule of design review R15 is 4 × 0.30 + 9 × 0.51 + 3 × 0.21 = 6.42 µm, 14 sites. The three gaps are wider than the 1.02 µm between gates that separate diffusions need. The first is 1.25 µm, so that the AN contact's poly pad keeps 0.07 µm from both PMOS diffusions. The second is 1.30 µm, so that the AN poly column keeps 0.18 µm from both B contacts, and the third is 1.33 µm, for the A contact and the AN and P columns. At the right end the P contact and the S plate lie beyond the last column. The NMOS graph has two nets of odd degree (VSS and PN) and the PMOS graph two (VDD and P), so each row could be one strip. No layout narrower than 16 sites was drawn.
+The cell is 14 sites wide (6.72 µm). The NMOS graph has two nets of odd degree (VSS and PN) and the PMOS graph two (VDD and P), so each row could be one strip. With three strips in each row the floor by the rule of design review R15 is 3 × 0.30 + 9 × 0.51 + 2 × 0.21 = 5.91 µm of diffusion, 13 sites with the 0.11 µm pSD margins at both edges. The diffusion spans 6.28 µm (0.29 to 6.57 µm), 0.37 µm over the floor, because the gap after the first strip holds the P and PN columns at a pitch of 1.39 µm instead of 1.02 µm, and the S column at the cell edge moves the first diffusion in by 0.18 µm. In one strip per row (4.89 µm) a Metal1 join on the shared A node would close the channel that P must cross to reach its poly, and sharing the AN node with the A inverter would put its join where the contact of XP2's B node stands. Neither was drawn, and no 13-site layout was found.
 
 etal_fai_1
 ----------

@@ -152,8 +152,8 @@ The two orientations are R0 and MY. A row flipped in y (MX, FS in DEF) leaves ev
    etal_fa_1    A     14 of 14    all / all
    etal_fa_1    B     14 of 14    all / all
    etal_fa_1    CI    14 of 14    all / all
-   etal_fa_1    CO    8 of 14     2-5 / 0-3
-   etal_fa_1    S     8 of 14     2-5 / 0-3
+   etal_fa_1    CO    14 of 14    all / all
+   etal_fa_1    S     14 of 14    all / all
    etal_fai_1   A     14 of 14    all / all
    etal_fai_1   B     8 of 14     3-6 / 0-2 6
    etal_fai_1   CI_N  14 of 14    all / all
@@ -419,10 +419,10 @@ The netlist can be the one that ``signoff extract`` writes (build/extracted/NAME
 Output
 ~~~~~~
 
-Each part or rail of a marked output is one line, in the same order as the findings, and is followed by the findings, one line each, and one summary line. On etal_fa_1 the deck prints (each list of 18 devices cut short here)::
+Each part or rail of a marked output is one line, in the same order as the findings, and is followed by the findings, one line each, and one summary line. On etal_fa_1, whose S label is at (0.585, 3.265) um and CO label at (1.745, 3.265) um, the deck prints (each list of 18 devices cut short here)::
 
-   etal_fa_1 (marked as not restored) restore.channel at (5.670, 1.720) um: part on VDD and VSS, NMOS and PMOS, pins A, B, CI, S, through nets A, B, CI, S and 3 unlabelled nets with sg13_lv_nmos at (0.515, 0.950), ...
-   etal_fa_1 (marked as not restored) restore.channel at (7.335, 1.720) um: part on VDD and VSS, NMOS and PMOS, pins A, B, CI, CO, through nets A, B, CI, CO and 3 unlabelled nets with sg13_lv_nmos at (0.515, 0.950), ...
+   etal_fa_1 (marked as not restored) restore.channel at (0.585, 3.265) um: part on VDD and VSS, NMOS and PMOS, pins A, B, CI, CO, through nets A, B, CI, CO and 3 unlabelled nets with sg13_lv_nmos at (0.695, 0.950), ...
+   etal_fa_1 (marked as not restored) restore.channel at (1.745, 3.265) um: part on VDD and VSS, NMOS and PMOS, pins A, B, CI, S, through nets A, B, CI, S and 3 unlabelled nets with sg13_lv_nmos at (0.695, 0.950), ...
    restoration: 1 cells judged, 2 outputs, 2 marked as not restored, 0 findings in 0 cells
 
 and on the broken copy of etal_mux2_1::

@@ -90,7 +90,7 @@ The plan was reviewed in two rounds. The first round gave findings R1 to R11, th
    * - R15
      - A target of 8 sites for a redrawn etal_mux2_1 lies below the floor that the kit's contact and active rules give its topology.
      - medium
-     - The redraw targets 9 sites for etal_mux2_1 and 18 for etal_fa_1. etal_mux2_1 was redrawn in 9 sites, its floor. etal_fa_1 was redrawn in 19 sites, one over its target, and then as the 18-device cell of R17 in 16 sites.
+     - The redraw targets 9 sites for etal_mux2_1 and 18 for etal_fa_1. etal_mux2_1 was redrawn in 9 sites, its floor. etal_fa_1 was redrawn in 19 sites, one over its target, and then as the 18-device cell of R17 in 14 sites.
      - The widths table of doc/circuits.rst, before and after, from the recipes of 2026-12-20 and 2026-12-21; tests/test_layout.py builds every recipe and compares its devices with the layout's.
    * - R16
      - The ``says`` lines of the faults bulk_signal, undeclared and stale name places in today's layout, and a label moved a fixed distance lands elsewhere in a redrawn cell.
@@ -100,5 +100,5 @@ The plan was reviewed in two rounds. The first round gave findings R1 to R11, th
    * - R17
      - etal_fa_1 held 22 devices where release 0.1 names the 18-device PEG-FA Design 1, and no pending row said so.
      - low
-     - Redrawn as the 18-device cell in 16 sites, its outputs marked as not restored.
+     - Redrawn as the 18-device cell in 14 sites, its outputs marked as not restored.
      - tests/test_cells.py counts the extracted devices.

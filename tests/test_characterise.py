@@ -132,6 +132,24 @@ def test_settling_takes_the_largest_floor_and_resistance(measures):
     assert settling.ohms == pytest.approx(0.9e-9 / (0.3e-12 * 1.3862944))
 
 
+# every switching arc at both probe points: the arcs of one output differ in drive, as S of etal_fa_1 does, passed
+# from CI through a transmission gate in one and from P through two PMOS in series in another
+def test_probe_drives_every_switching_arc_at_both_points():
+    cell = char.load_cell("etal_fa_1")
+    switching = [run for run in char.runs(cell, TYP) if run.switching]
+    steps = char.probe_steps(cell, TYP)
+    assert [(run, slew, load) for run, slew, load, _ in steps] == [
+        (run, *point) for point in char.PROBE_POINTS for run in switching]
+    assert {stop for *_, stop in steps} == {char.PROBE.stop(*point) for point in char.PROBE_POINTS}
+
+
+def test_probe_of_an_output_no_arc_moves_fails(mux):
+    stuck = dataclasses.replace(mux, outputs=mux.outputs + ["Z"],
+                                trees=mux.trees | {"Z": char.logic.parse("A0&!A0", mux.inputs)})
+    with pytest.raises(char.CharacteriseError, match="no arc raises Z"):
+        char.probe_steps(stuck, TYP)
+
+
 def test_settling_without_measurements_fails():
     with pytest.raises(char.CharacteriseError, match="no probe measurement"):
         char.settling_from([])

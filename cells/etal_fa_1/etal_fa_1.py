@@ -1,154 +1,147 @@
-cell("etal_fa_1", sites=16)
-nets("A AN B P PN CI S CO")
+cell("etal_fa_1", sites=14)
+nets("A AN B CI P PN S CO")
 
 # channel tracks
-LOW_JOIN = 1380
-BAR = 1720
-HIGH_BAR = 2060
-HIGH_JOIN = 2400
+LOW = 1380
+MIDDLE = 1720
+HIGH = 2060
+UPPER = 2400
 
-# poly runs in the channel
-B_RUN = 1950
-P_CROSS = 1590
-PN_CROSS = 1900
+# poly jogs feeding the middle select column
+P_JOG = 1600
+PN_JOG = 1950
 
-# contact heights at the rows
-GATE_END = 480
-PMOS_JOIN = 2830
+# columns outside the devices
+S_COLUMN = 155
+P_COLUMN = 2765
+PN_COLUMN = 3075
 
-# a inverter: rail | a | an
-nmos("N1", x=515, w=0.42, nets="VSS A AN")
-pmos("P1", x=515, w=0.42, nets="VDD A AN")
+# sum and carry select: pn or p | ci | s | pn or p | ci | p or pn | co | pn or p | a
+nmos("N7", x=695, w=0.42, nets="PN CI S")
+nmos("N6", x=1205, w=0.42, nets="S PN CI")
+nmos("N8", x=1715, w=0.42, nets="CI P CO")
+nmos("N9", x=2225, w=0.42, nets="CO PN A")
+pmos("P7", x=695, w=0.42, nets="P CI S")
+pmos("P6", x=1205, w=0.42, nets="S P CI")
+pmos("P8", x=1715, w=0.42, nets="CI PN CO")
+pmos("P9", x=2225, w=0.42, nets="CO P A")
+for left, right in (("N7", "N6"), ("N6", "N8"), ("N8", "N9"), ("P7", "P6"), ("P6", "P8"), ("P8", "P9")):
+    share(left, right)
 
-# pn = a xnor b: a or an | b | pn | a or an | b
-nmos("N5", x=1765, w=0.42, nets="A B PN")
-pmos("P5", x=1765, w=0.42, nets="AN B PN")
-nmos("N4", x=2275, w=0.42, nets="PN A B")
-pmos("P4", x=2275, w=0.42, nets="PN AN B")
-share("N5", "N4")
-share("P5", "P4")
+# xnor and xor sharing b: a | b | pn or p | a | b | an | p or pn | b | an
+nmos("N5", x=3615, w=0.42, nets="A B PN")
+nmos("N4", x=4125, w=0.42, nets="PN A B")
+nmos("N2", x=4635, w=0.42, nets="B AN P")
+nmos("N3", x=5145, w=0.42, nets="P B AN")
+pmos("P3", x=3615, w=0.42, nets="A B P")
+pmos("P2", x=4125, w=0.42, nets="P A B")
+pmos("P4", x=4635, w=0.42, nets="B AN PN")
+pmos("P5", x=5145, w=0.42, nets="PN B AN")
+for left, right in (("N5", "N4"), ("N4", "N2"), ("N2", "N3"), ("P3", "P2"), ("P2", "P4"), ("P4", "P5")):
+    share(left, right)
 
-# p = a xor b: b | an or a | p | b | an or a
-nmos("N2", x=3575, w=0.42, nets="B AN P")
-pmos("P2", x=3575, w=0.42, nets="B A P")
-nmos("N3", x=4085, w=0.42, nets="P B AN")
-pmos("P3", x=4085, w=0.42, nets="P B A")
-share("N2", "N3")
-share("P2", "P3")
-
-# carry and sum select on one ci node: a | pn or p | co | p or pn | ci | pn or p | s | ci | pn or p
-nmos("N9", x=5415, w=0.42, nets="A PN CO")
-pmos("P9", x=5415, w=0.42, nets="A P CO")
-nmos("N8", x=5925, w=0.42, nets="CO P CI")
-pmos("P8", x=5925, w=0.42, nets="CO PN CI")
-nmos("N6", x=6435, w=0.42, nets="CI PN S")
-pmos("P6", x=6435, w=0.42, nets="CI P S")
-nmos("N7", x=6945, w=0.42, nets="S CI PN")
-pmos("P7", x=6945, w=0.42, nets="S CI P")
-share("N9", "N8")
-share("P9", "P8")
-share("N8", "N6")
-share("P8", "P6")
-share("N6", "N7")
-share("P6", "P7")
-
-# rails
-strap("N1", "left", "rail")
-strap("P1", "left", "rail")
+# a inverter: an | a | rail
+nmos("N1", x=6165, w=0.42, nets="AN A VSS")
+pmos("P1", x=6165, w=0.42, nets="AN A VDD")
+strap("N1", "right", "rail")
+strap("P1", "right", "rail")
 
 # gate columns
-for column in (1, 5, 3, 7):
-    gate(f"N{column}", f"P{column}")
+for lower, upper in (("N7", "P7"), ("N5", "P3"), ("N4", "P2"), ("N2", "P4"), ("N3", "P5"), ("N1", "P1")):
+    gate(lower, upper)
 
-# nodes joined across the channel
-strap("N1", "right", 2690)
-strap("N5", "right", 2690)
-strap("N2", "right", 2690)
-strap("N9", "left", 2690)
-strap("N9", "right", 2690)
-strap("N8", "right", 2690)
-
-# a under the nmos row
-gate("N1", UNDER)
-gate("N4", UNDER)
-poly("A", (515, UNDER), (2275, UNDER))
-contact("A", 1140, GATE_END)
-strap("N5", "left", GATE_END)
-metal("A", (1140, GATE_END), (1510, GATE_END))
-
-# a over the pmos row
-# the contact sits right of the inverter gate to clear the vdd strap, and the gate runs to the top of
-# its pad so that the poly leaves no notch
-contact("A", 700, TOP)
-gate("P1", 3410)
-strap("P3", "right", TOP)
-strap("P9", "left", TOP)
-metal("A", (700, TOP), (5160, TOP))
-contact("A", 4480, TOP)
-gate("P2", OVER)
-poly("A", (4480, TOP), (4480, OVER), (3575, OVER))
-
-# an over the xnor, under the xor
-metal("AN", (770, PMOS_JOIN), (1510, PMOS_JOIN))
-contact("AN", 1140, PMOS_JOIN)
-gate("P4", OVER)
-gate("N2", UNDER)
-poly("AN", (1140, PMOS_JOIN), (1140, OVER), (2925, OVER), (2925, UNDER), (4625, UNDER), (4625, LOW_JOIN))
-contact("AN", 4625, LOW_JOIN)
-strap("N3", "right", LOW_JOIN)
-metal("AN", (4340, LOW_JOIN), (4625, LOW_JOIN))
-
-# b plate over both strips, a contact each side of the an poly
-plate("B", 2400, 820, 3450, 2960)
-contact("B", 2530, B_RUN)
-poly("B", (2530, B_RUN), (1765, B_RUN))
-contact("B", 3320, B_RUN)
-poly("B", (3320, B_RUN), (4085, B_RUN))
-
-# pn under the nmos row
-strap("N5", "right", BOTTOM)
-strap("N7", "right", BOTTOM)
-metal("PN", (2020, BOTTOM), (7200, BOTTOM))
-contact("PN", 5415, GATE_END)
-gate("N9", UNDER)
+# pn gates on the under track, p gates on the over track
 gate("N6", UNDER)
-poly("PN", (5415, UNDER), (6435, UNDER))
-
-# pn crossover to the pmos carry gate
-gate("N9", PN_CROSS)
-gate("P8", PN_CROSS)
-poly("PN", (5415, PN_CROSS), (5925, PN_CROSS))
-
-# p over the pmos row
-metal("P", (3830, HIGH_BAR), (4720, HIGH_BAR))
-contact("P", 4720, HIGH_BAR)
-poly("P", (4720, HIGH_BAR), (4875, HIGH_BAR), (4875, OVER), (7340, OVER))
-gate("P9", OVER)
+gate("N9", UNDER)
+poly("PN", (1205, UNDER), (PN_COLUMN, UNDER))
 gate("P6", OVER)
+gate("P9", OVER)
+poly("P", (1205, OVER), (P_COLUMN, OVER))
+
+# middle select column fed from its neighbours
+gate("N8", P_JOG)
+gate("P9", P_JOG)
+poly("P", (1715, P_JOG), (2225, P_JOG))
+gate("N6", PN_JOG)
+gate("P8", PN_JOG)
+poly("PN", (1205, PN_JOG), (1715, PN_JOG))
+
+# pn and p from the strip end to the first select column. Both contacts sit 15 nm left of the column,
+# which leaves the ci node beside them exactly the metal space.
+strap("N7", "left", LOW)
+metal("PN", (440, LOW), (1190, LOW))
+contact("PN", 1190, LOW)
+strap("P7", "left", UPPER)
+metal("P", (440, UPPER), (1190, UPPER))
+contact("P", 1190, UPPER)
+
+# s leaves both rows outwards and is joined in poly at the cell edge, so that ci can cross its column
+strap("N7", "right", BOTTOM)
+metal("S", (240, BOTTOM), (950, BOTTOM))
+contact("S", 240, BOTTOM)
 strap("P7", "right", TOP)
-metal("P", (7200, TOP), (7340, TOP))
-contact("P", 7340, TOP)
+metal("S", (240, TOP), (950, TOP))
+contact("S", 240, TOP)
+poly("S", (S_COLUMN, BOTTOM), (S_COLUMN, TOP))
 
-# p crossover to the nmos carry gate
-gate("P6", P_CROSS)
-gate("N8", P_CROSS)
-poly("P", (5925, P_CROSS), (6435, P_CROSS))
+# ci from its gate across the s column to its nodes
+contact("CI", 695, MIDDLE)
+plate("CI", 565, 1640, 1660, 2140)
+metal("CI", (1580, 950), (1580, 2830))
 
-# ci contact between the s arms
-contact("CI", 6830, BAR)
+# co
+metal("CO", (1935, 950), (1935, 2830))
+strap("P9", "left", TOP)
 
-# s in two arms around ci
-strap("N6", "right", LOW_JOIN)
-strap("P6", "right", HIGH_JOIN)
-metal("S", (6690, LOW_JOIN), (7230, LOW_JOIN), (7230, HIGH_JOIN), (6690, HIGH_JOIN))
+# a: both strip ends in one block, its pmos node kept clear of the p contact on the way up
+plate("A", 2350, 810, 3490, 1460)
+metal("A", (2285, 1380), (2285, HIGH), (2480, HIGH), (2480, 2830))
+strap("P3", "left", UPPER)
+metal("A", (2480, UPPER), (3360, UPPER))
+metal("A", (3360, LOW), (4125, LOW))
+contact("A", 4125, LOW)
+gate("P2", OVER)
+gate("P1", OVER)
+poly("A", (4125, OVER), (6165, OVER))
 
-# pins
-plate("A", 1480, 3155, 2460, 3365)
-plate("CO", 5470, 1450, 5870, 2350)
-plate("CI", 6050, 1640, 6970, 2140)
-plate("S", 7150, 1500, 7570, 2300)
-pin("A", 1970, TOP)
-pin("B", 2925, BAR)
-pin("CO", 5670, BAR)
-pin("CI", 6180, BAR)
-pin("S", 7335, BAR)
+# p crosses the channel between its xor nodes and rises in poly beside the sum strip
+strap("P3", "right", MIDDLE)
+strap("N2", "right", MIDDLE)
+metal("P", (2680, MIDDLE), (4890, MIDDLE))
+contact("P", 2680, MIDDLE)
+poly("P", (P_COLUMN, MIDDLE), (P_COLUMN, OVER))
+
+# pn leaves both rows outwards and meets a poly column that also reaches the under track
+strap("N5", "right", BOTTOM)
+metal("PN", (3160, BOTTOM), (3870, BOTTOM))
+contact("PN", 3160, BOTTOM)
+strap("P4", "right", TOP)
+metal("PN", (3160, TOP), (4890, TOP))
+contact("PN", 3160, TOP)
+poly("PN", (PN_COLUMN, UNDER), (PN_COLUMN, TOP))
+
+# b: nmos node under the row and pmos node on the upper track, both to the right b column
+strap("N4", "right", BOTTOM)
+metal("B", (4380, BOTTOM), (5145, BOTTOM))
+contact("B", 5145, BOTTOM)
+strap("P2", "right", UPPER)
+metal("B", (4380, UPPER), (5145, UPPER))
+contact("B", 5145, UPPER)
+gate("N5", UNDER)
+gate("N3", UNDER)
+poly("B", (3615, UNDER), (5145, UNDER))
+
+# an: one block over its nodes in both strips, then to its column
+plate("AN", 5455, 810, 6040, 2970)
+contact("AN", 4635, HIGH)
+metal("AN", (4635, HIGH), (5600, HIGH))
+
+# pins. The bars along the rails are shorter than 1 um, so they may come within 0.18 um of them.
+plate("S", 110, 3150, 1060, 3380)
+plate("CO", 1260, 3150, 2230, 3380)
+plate("B", 4250, 400, 5240, 630)
+pin("S", 585, 3265)
+pin("CI", 1100, 1890)
+pin("CO", 1745, 3265)
+pin("A", 2900, 1100)
+pin("B", 4745, 515)

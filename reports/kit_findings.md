@@ -26,8 +26,8 @@ A pin counts a placement when a single-cut DEFAULT Via1 of the technology LEF (M
 | etal_fa_1 | A | 14 of 14 (R0 at offset 0 1 2 3 4 5 6, MY at offset 0 1 2 3 4 5 6) |
 | etal_fa_1 | B | 14 of 14 (R0 at offset 0 1 2 3 4 5 6, MY at offset 0 1 2 3 4 5 6) |
 | etal_fa_1 | CI | 14 of 14 (R0 at offset 0 1 2 3 4 5 6, MY at offset 0 1 2 3 4 5 6) |
-| etal_fa_1 | CO | 8 of 14 (R0 at offset 2 3 4 5, MY at offset 0 1 2 3) |
-| etal_fa_1 | S | 8 of 14 (R0 at offset 2 3 4 5, MY at offset 0 1 2 3) |
+| etal_fa_1 | CO | 14 of 14 (R0 at offset 0 1 2 3 4 5 6, MY at offset 0 1 2 3 4 5 6) |
+| etal_fa_1 | S | 14 of 14 (R0 at offset 0 1 2 3 4 5 6, MY at offset 0 1 2 3 4 5 6) |
 | etal_fai_1 | A | 14 of 14 (R0 at offset 0 1 2 3 4 5 6, MY at offset 0 1 2 3 4 5 6) |
 | etal_fai_1 | B | 8 of 14 (R0 at offset 3 4 5 6, MY at offset 0 1 2 6) |
 | etal_fai_1 | CI_N | 14 of 14 (R0 at offset 0 1 2 3 4 5 6, MY at offset 0 1 2 3 4 5 6) |
