@@ -31,4 +31,8 @@ The flow reads the project's LEF, typical Liberty and GDS from build/ as additio
 
 The cell area leaves out the fill cells. The second measure of the wire length leaves out Metal1, which also holds the rails and the cells' own wiring, and Metal5, which holds the power grid, so it is only an estimate. tests/test_block.py holds it within 30 % of the router's figure and the cell area within 1 %.
 
-The flow's final report gives a worst setup slack of 0.66 ns at the 3.0 ns clock. Before the etal_fai_1 chain was added, with the cells before the dense redraw (etal_fa_1 in 25 sites, etal_mux2_1 in 10), the block had a cell area of 2943.0 um², and after the redraw 2855.9 um². The etal cells shrank by 88.9 um² in that step (eight etal_fa_1 by 10.89 um² each and one etal_mux2_1 by 1.81 um²), and the kit cells that the flow placed grew by 1.8 um². With the 18-device etal_fa_1, 14 sites wide against 19, the cell area fell from 3645.1 um² to 3565.3 um², 72.6 um² of it in the eight etal_fa_1, and the flow placed one kit cell fewer. The flow times the etal_fa_1 chain from single-cell tables, which understate a carry passed through a transmission gate in every bit (carry ripple in doc/circuits.rst), so the slack of that chain is optimistic. signoff's routed check on the block's 6_final.odb and 6_final.gds passes in the CI run of doc/budget.rst.
+Before the etal_fai_1 chain was added, with the cells before the dense redraw (etal_fa_1 in 25 sites, etal_mux2_1 in 10), the block had a cell area of 2943.0 um², and after the redraw 2855.9 um². The etal cells shrank by 88.9 um² in that step (eight etal_fa_1 by 10.89 um² each and one etal_mux2_1 by 1.81 um²), and the kit cells that the flow placed grew by 1.8 um². With the 18-device etal_fa_1, 14 sites wide against 19, the cell area fell from 3645.1 um² to 3565.3 um², 72.6 um² of it in the eight etal_fa_1, and the flow placed one kit cell fewer.
+
+The flow's final report gives a worst setup slack of 0.66 ns at the 3.0 ns clock with the typical Liberty, the only one it reads. At slow_1p08V_125C the block fails the 3.0 ns clock, on the etal_fam_1 chain and the mux output, as a transistor-level run of the block with the 22-device etal_fa_1 showed (kit flip-flops, inputs through sg13g2_buf_1 and no wiring). That run is not kept in the repository. The 18-device etal_fa_1 has not been simulated in the block at that corner. Its 8-bit carry chain alone takes 2.61 ns rising there (``$PYTHON_EXE benches/ripple.py --corner slow_1p08V_125C`` on 2026-12-21), more than the 2.46 ns of the falling etal_fam_1 chain, so its chain can be expected to fail as well. The flow times the etal_fa_1 chain from single-cell tables, which understate a carry passed through a transmission gate in every bit (carry ripple in doc/circuits.rst), so the slack of that chain is optimistic.
+
+signoff's routed check on the block's 6_final.odb and 6_final.gds passes in the CI run of doc/budget.rst.

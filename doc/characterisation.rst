@@ -44,7 +44,7 @@ Delay and energy tables use the kit's templates TIMING_DELAY_7x7ds1 and POWER_7x
 Input edge
 ----------
 
-Every input is driven by an ideal voltage source with a straight rail-to-rail ramp. An input transition of the table is the 20-80 % time of that ramp, so the ramp lasts the table value divided by 0.6 and its 50 % point lies at its middle. A transition of 0.0186 ns is therefore a 31 ps ramp, and 2.5074 ns a 4.179 ns ramp.
+Every input is driven by an ideal voltage source with a straight rail-to-rail ramp. The inputs held in a side state are ideal sources too. Where gates drive the diffusion inputs of etal_fa_1, etal_fai_1 and etal_mux2_1, the inner nodes charge from those gates, so the arcs are slower than the tables and STA with these libraries is optimistic for such paths. In etal_fa_1 the outputs charge from those gates as well. An input transition of the table is the 20-80 % time of that ramp, so the ramp lasts the table value divided by 0.6 and its 50 % point lies at its middle. A transition of 0.0186 ns is therefore a 31 ps ramp, and 2.5074 ns a 4.179 ns ramp.
 
 This is how signoff builds its input edge. ``signoff help models`` states that the arcs check uses the library's thresholds and driver waveform, a straight ramp unless the library gives another, and it scales the ramp by slew_derate_from_library over the span between the slew thresholds. The kit's Liberty has slew_derate_from_library 1 with 20 % and 80 % thresholds, as these libraries do. Taking the table value as the full 0-100 % time would make every ramp 40 % shorter than signoff's.
 
@@ -132,11 +132,11 @@ Measurements
 
 The delay runs from the input's 50 % point to the output's last 50 % crossing in the direction of its edge. The output slew is the time between the last 20 % and last 80 % crossings. The delay and slew of an output do not change by more than 1 ps or 0.5 % when the maximum step is reduced to 1 ps at three points: the middle of the grid, the slowest edge into the lightest load and the fastest edge into the heaviest load (tests/test_characterise.py).
 
-The supply energy of a point is vdd times the charge delivered by the VDD source from the start of the run to its stop, less the standing current of the final vector over the same time, which takes the leakage out. Where an output rises, the supply also charges its load, and vdd times the load times the output's level at the stop is taken out of the rising edge's energy. The outputs of etal_fa_1 take that charge from an input pin through channels instead (from CI or A, or from A or B through P), so their rising energies are negative, down to -0.216 pJ for A to CO rising at 0.3 pF and typ_1p20V_25C, half of C·vdd². That energy comes from the driver of the input and is in no table of either cell. When several outputs switch in one run, the remainder is shared equally among them. rise_power and fall_power of an output hold these energies for its rising and falling edges, each the mean over the side states of its timing group. An input pin's internal_power holds, for each of its edges, the supply energy in the side states in which no output switches, averaged over them. An input that switches an output in every side state (each input of etal_fa_1) has no such group.
+The supply energy of a point is vdd times the charge delivered by the VDD source from the start of the run to its stop, less the standing current of the final vector over the same time, which takes the leakage out. Energy that the held inputs deliver to the cell comes from their drivers and is in no table. Where an output rises, the supply also charges its load, and vdd times the load times the output's level at the stop is taken out of the rising edge's energy. The outputs of etal_fa_1 take that charge from an input pin through channels instead (from CI or A, or from A or B through P), so their rising energies are negative, down to -0.216 pJ for A to CO rising at 0.3 pF and typ_1p20V_25C, half of C·vdd². That energy comes from the driver of the input and is in no table of either cell. When several outputs switch in one run, the remainder is shared equally among them. rise_power and fall_power of an output hold these energies for its rising and falling edges, each the mean over the side states of its timing group. An input pin's internal_power holds, for each of its edges, the supply energy in the side states in which no output switches, averaged over them. An input that switches an output in every side state (each input of etal_fa_1) has no such group.
 
 Pin capacitance is the charge delivered by the input source over the run, less its standing current, divided by vdd. It is taken at an input transition of 0.0966 ns into the lightest load. rise_capacitance is the largest over every side state of the input's rising edge and fall_capacitance the largest over those of its falling edge, and capacitance is the larger of the two. For a diffusion input this includes the internal node that the input charges through its pass gate.
 
-Leakage is taken at the DC operating point of every input vector, as vdd times the current of the VDD source. Each vector gets a leakage_power group with its ``when``, and cell_leakage_power is their mean. Current that a diffusion input sources into the cell is drawn from the gate driving it and is not in these figures. In etal_mux2_1 at A0=1 A1=0 S=0 (typ_1p20V_25C), VDD gives 76.3 pW and all sources together 125.8 pW.
+Leakage is taken at the DC operating point of every input vector, as vdd times the current of the VDD source. Each vector gets a leakage_power group with its ``when``, and cell_leakage_power is their mean. Current that an input draws from the gate driving it, through a diffusion input or by gate tunnelling, is in neither these figures nor that gate's. In etal_mux2_1 at A0=1 A1=0 S=0 (typ_1p20V_25C), VDD gives 76.3 pW and all sources together 125.8 pW.
 
 Hand calculations
 -----------------

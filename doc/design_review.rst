@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed in two rounds. The first round gave findings R1 to R11, the second round gave case S1. A review of the release 0.2 work gave findings R12 to R16, and a check of etal_fa_1 against the requirements gave R17. Each row names the failing case, its severity, what the project does about it and the test or run that covers it. A row whose test comes with a later part of release 0.1 or with a later release names that part, and the part stands in signoff/pending until it is built.
+The plan was reviewed in two rounds. The first round gave findings R1 to R11, the second round gave case S1. A review of the release 0.2 work gave findings R12 to R16, a check of etal_fa_1 against the requirements gave R17, and a reading of the documents against the cells in use gave R18. Each row names the failing case, its severity, what the project does about it and the test or run that covers it. A row whose test comes with a later part of release 0.1 or with a later release names that part, and the part stands in signoff/pending until it is built.
 
 .. list-table::
    :header-rows: 1
@@ -102,3 +102,8 @@ The plan was reviewed in two rounds. The first round gave findings R1 to R11, th
      - low
      - Redrawn as the 18-device cell in 14 sites, its outputs marked as not restored.
      - tests/test_cells.py counts the extracted devices.
+   * - R18
+     - The documents let a reader take the tables for driven inputs, the power for all the energy, and the block's slack for the slow corner.
+     - low
+     - The characterisation and block documents say what each leaves out.
+     - Documents only.
