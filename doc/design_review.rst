@@ -76,7 +76,7 @@ The plan was reviewed in two rounds. The first round gave findings R1 to R11, th
      - Characterisation of the two release 0.1 cells takes 31.6 core-minutes, most of it after the outputs have settled, so a 2-core CI run passes 60 minutes after the fourth new cell.
      - high
      - Each point stops at the end of its ramp plus the cell's settling floor plus four output time constants, both measured by a probe run per cell and corner, and every run still fails with cell, arc and corner named when an output has not settled by its stop. Points are set with ``alter`` instead of ``alterparam`` and ``reset``, which read the models again at every point. No table, threshold, grid point, corner or limit changed. The two cells take 5.8 core-minutes at both corners (``python -m etal.characterise`` on 2026-12-21, doc/characterisation.rst).
-     - tests/test_characterise.py: an output that settles 20 ps after its stop fails naming cell, arc and corner while one 20 ps before passes, a cell whose output never reaches its rail band fails in the probe, the shortest and longest stops of the grid in both orders of the points, the probe's largest floor and resistance in both orders, no probe measurement fails, and three points against a 1 ps step. ``taskset -c 0,1 make test`` on a fresh clone on 2026-12-21 took 6 min 31 s and ended in SIGNOFF PASS with arcs 142 of 142 (doc/budget.rst).
+     - tests/test_characterise.py: an output that settles 20 ps after its stop fails naming cell, arc and corner while one 20 ps before passes, a cell whose output never reaches its rail band fails in the probe, the shortest and longest stops of the grid in both orders of the points, the probe's largest floor and resistance in both orders, the probe drives every switching arc at both of its points, an output that no arc moves fails the probe, no probe measurement fails, and three points against a 1 ps step. ``taskset -c 0,1 make test`` on a fresh clone on 2026-12-21 took 6 min 31 s and ended in SIGNOFF PASS with arcs 142 of 142 (doc/budget.rst).
    * - R13
      - case_fa12's levels depend on corner and history, so levels from the slow corner alone fail logic at the typical corner.
      - high
