@@ -132,7 +132,7 @@ Measurements
 
 The delay runs from the input's 50 % point to the output's last 50 % crossing in the direction of its edge. The output slew is the time between the last 20 % and last 80 % crossings. The delay and slew of an output do not change by more than 1 ps or 0.5 % when the maximum step is reduced to 1 ps at three points: the middle of the grid, the slowest edge into the lightest load and the fastest edge into the heaviest load (tests/test_characterise.py).
 
-The supply energy of a point is vdd times the charge delivered by the VDD source from the start of the run to its stop, less the standing current of the final vector over the same time, which takes the leakage out. Energy that the held inputs deliver to the cell comes from their drivers and is in no table. Where an output rises, the supply also charges its load, and vdd times the load times the output's level at the stop is taken out of the rising edge's energy. The outputs of etal_fa_1 take that charge from an input pin through channels instead (from CI or A, or from A or B through P), so their rising energies are negative, down to -0.216 pJ for A to CO rising at 0.3 pF and typ_1p20V_25C, half of C·vdd². That energy comes from the driver of the input and is in no table of either cell. When several outputs switch in one run, the remainder is shared equally among them. rise_power and fall_power of an output hold these energies for its rising and falling edges, each the mean over the side states of its timing group. An input pin's internal_power holds, for each of its edges, the supply energy in the side states in which no output switches, averaged over them. An input that switches an output in every side state (each input of etal_fa_1) has no such group.
+The supply energy of a point is vdd times the charge delivered by the VDD source from the start of the run to its stop, less the standing current of the final vector over the same time, which takes the leakage out. Energy that the held inputs deliver to the cell comes from their drivers and is in no table. Where an output rises, the supply also charges its load, and vdd times the load times the output's level at the stop is taken out of the rising edge's energy. The outputs of etal_fa_1 take that charge from an input pin through channels instead (from CI or A, or from A or B through P), so the supply delivers almost none of it and the rising energies are negative, down to -0.434 pJ at 0.3 pF and typ_1p20V_25C, about C·vdd². Where an output falls in the same run as another rises, the shared remainder makes its falling energy negative too, down to -0.217 pJ. That energy comes from the driver of the input and is in no table of either cell. When several outputs switch in one run, the remainder is shared equally among them. rise_power and fall_power of an output hold these energies for its rising and falling edges, each the mean over the side states of its timing group. An input pin's internal_power holds, for each of its edges, the supply energy in the side states in which no output switches, averaged over them. An input that switches an output in every side state (each input of etal_fa_1) has no such group.
 
 Pin capacitance is the charge delivered by the input source over the run, less its standing current, divided by vdd. It is taken at an input transition of 0.0966 ns into the lightest load. rise_capacitance is the largest over every side state of the input's rising edge and fall_capacitance the largest over those of its falling edge, and capacitance is the larger of the two. For a diffusion input this includes the internal node that the input charges through its pass gate.
 
