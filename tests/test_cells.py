@@ -9,14 +9,23 @@ CELLS = [path.stem for path in cell.recipes()]
 MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 
 
-def schematic_devices(name):
+def netlist_devices(path):
+    """(kind, width in nm) of each device call of a flat netlist; anything else it calls fails."""
+    if not path.is_file():
+        raise FileNotFoundError(f"no netlist {path}")
     found = []
-    for line in (kit.PROJECT / "cells" / name / f"{name}.spice").read_text().splitlines():
+    for line in path.read_text().splitlines():
         words = line.split()
-        if words and words[0][0] in "Xx" and len(words) > 5:
-            width = next(word for word in words if word.startswith("w="))
+        if words and words[0][0] in "Xx":
+            width = next((word for word in words if word.startswith("w=")), None)
+            if len(words) < 6 or words[5] not in MODELS or width is None:
+                raise ValueError(f"{path}: unparsed element {line}")
             found.append((MODELS[words[5]], round(float(width[2:].rstrip("u")) * 1000)))
     return found
+
+
+def schematic_devices(name):
+    return netlist_devices(kit.PROJECT / "cells" / name / f"{name}.spice")
 
 
 @pytest.fixture(scope="module")
@@ -38,18 +47,7 @@ def test_mirror_adder_has_28_devices():
 
 
 def extracted_devices(name):
-    path = kit.BUILD / "extracted" / f"{name}.spice"
-    if not path.is_file():
-        raise FileNotFoundError(f"no extraction {path}; run make extract")
-    found = []
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if words and words[0][0] in "Xx":
-            model = next((word for word in words if word in MODELS), None)
-            if model is None:
-                raise ValueError(f"{path}: unparsed element {line}")
-            found.append(MODELS[model])
-    return found
+    return [kind for kind, _ in netlist_devices(kit.BUILD / "extracted" / f"{name}.spice")]
 
 
 # release 0.1 names the 18-transistor PEG-FA Design 1; counted on signoff's extraction of the drawn cell
