@@ -66,7 +66,7 @@ The plan was reviewed in two rounds. The first round gave findings R1 to R11, th
      - Tap contacts of flipped rows sharing a rail overlap off the kit's grid and break CntB.a1, CntB.b and CntB.b2; pSD must reach 0.30 um past a PMOS gate.
      - high
      - The tap contact grid (160 nm squares centred at x = 0.24 + 0.48 k um) is part of the abutment profile and the generator places tap contacts on it. PMOS Activ ends at 3.04 um.
-     - signoff's abutment and drc checks on both cells in every CI run.
+     - signoff's abutment and drc checks on every row cell in every CI run.
    * - S1
      - A cell that passes CI to CO through a transmission gate turns a ripple-carry chain into one RC ladder, so per-cell arcs from an ideal ramp make block timing optimistic, and the release 0.2 restoration deck would reject the cell.
      - high
@@ -103,7 +103,7 @@ The plan was reviewed in two rounds. The first round gave findings R1 to R11, th
      - Redrawn as the 18-device cell in 14 sites, its outputs marked as not restored.
      - tests/test_cells.py counts the extracted devices.
    * - R18
-     - The documents let a reader take the tables for driven inputs, the power for all the energy, and the block's slack for the slow corner.
+     - Readers could take the tables for driven inputs, the power for all energy, and the typical slack for the slow corner.
      - low
-     - The characterisation and block documents say what each leaves out.
-     - Documents only.
+     - doc/characterisation.rst and doc/block.rst say what each leaves out.
+     - No test, the slow-corner figure is from benches/ripple.py.
